@@ -1,0 +1,80 @@
+int2_coef: second integrator input and DAC coefficients
+* ============================================================================
+* int2_coef.sp  measured a2 and b2 of the second integrator
+* ============================================================================
+* x1 is held by the bench and q toggles every cycle. With x1 at zero each
+* cycle moves x2 by -b2 y, y = +-0.6 V; with x1 at 0.1 V two cycles move it
+* by 2 a2 x1, the DAC steps cancelling.
+
+.include ../circuits/sd2_int2.sp
+
+.param tclk={1/13.8e6}
+.param tramp=1u
+.param vrefp=0.9
+.param vrefn=0.3
+.param first=60
+.param tx1={(first + 1.25)*tclk}
+.param tstop={(first + 4)*tclk}
+.csparam tclk={tclk}
+.csparam first={first}
+
+* ----------------------------------------------------------------------------
+* Supply, references, x1 from the bench
+* ----------------------------------------------------------------------------
+
+.include include/supply_refs.sp
+VX1P x1p_s 0 pwl(0 0 {tramp} 0.6 {tx1} 0.6 {tx1 + 1n} 0.65)
+VX1N x1n_s 0 pwl(0 0 {tramp} 0.6 {tx1} 0.6 {tx1 + 1n} 0.55)
+RX1P x1p_s x1p 100
+RX1N x1n_s x1n 100
+
+* ----------------------------------------------------------------------------
+* Bias, clock, DAC bit toggling
+* ----------------------------------------------------------------------------
+
+XBIAS iota1 iota2 vdd vss sd2_bias
+XOTA1BIAS iota1 iota1 vss vss sg13_lv_nmos w=2u l=0.13u m=8  $ stands for OTA1's bias input
+VCLK clk_s 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+RCLK clk_s clk 50
+VRST rst_s 0 0
+RRST rst_s rst_n 50
+VQ q_s 0 pulse(0 {vdd} {tclk/2 + 5n} 0.5n 0.5n {tclk - 0.5n} {2*tclk})
+RQ q_s q 100
+
+* ----------------------------------------------------------------------------
+* Phases, integrator, comparator load
+* ----------------------------------------------------------------------------
+
+XCLK clk rst_n q phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb bs vdd vss sd2_clkgen
+XINT2 x1p x1n refp refn vcm vcmi x2p x2n iota2
++ phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int2
+XCMP x2p x2n phi1e qc qcb vdd vss sd2_comparator
+XBS bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
+.include include/phase_loads.sp
+
+.tran 1n {tstop} uic
+
+* ----------------------------------------------------------------------------
+* x2 at the end of successive hold phases
+* ----------------------------------------------------------------------------
+* Cycle c samples in [tclk/2 + c tclk, (c + 1) tclk] and integrates just
+* after. Cycles first-1 and first integrate x1 = 0, cycles first+1 and
+* first+2 integrate 0.1 V.
+
+.control
+run
+let xd = v(x2p) - v(x2n)
+let ta = first*tclk - 1n
+let tb = (first + 1)*tclk - 1n
+let tc = (first + 2)*tclk - 1n
+let td = (first + 4)*tclk - 1n
+meas tran xa find xd at=$&ta
+meas tran xb find xd at=$&tb
+meas tran xc find xd at=$&tc
+meas tran xe find xd at=$&td
+let b2 = abs((xb - xa) - (xc - xb))/(2*0.6)
+let a2 = ((xe - xc) - (xc - xa))/(2*0.1)
+print a2 b2
+.endc
+
+.end

@@ -1,0 +1,56 @@
+mod_dc: whole modulator at a DC input
+* ============================================================================
+* mod_dc.sp  whole modulator on transistors at a DC input
+* ============================================================================
+
+.include ../circuits/sd2_modulator.sp
+
+.param dcin=0
+.param tramp=1u
+.param vrefp=0.9
+.param vrefn=0.3
+.param trelease=5u
+.param tclk={1/13.8e6}
+.param tstart={trelease + 16.5*tclk}
+.param tend={trelease + 144.5*tclk}
+.param tstop={trelease + 145*tclk}
+
+* ----------------------------------------------------------------------------
+* Supply, references, input
+* ----------------------------------------------------------------------------
+
+.include include/supply_refs.sp
+VINP vinp_s 0 pwl(0 0 {tramp} {0.6 + 0.3*dcin})
+VINN vinn_s 0 pwl(0 0 {tramp} {0.6 - 0.3*dcin})
+RINP vinp_s vinp 100
+RINN vinn_s vinn 100
+
+* ----------------------------------------------------------------------------
+* Clock from the start, reset released at trelease
+* ----------------------------------------------------------------------------
+
+VCLK clk_s 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+RCLK clk_s clk 50
+VRST rst_s 0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd})
+RRST rst_s rst_n 50
+
+* ----------------------------------------------------------------------------
+* Modulator, bs loaded by a kit flop
+* ----------------------------------------------------------------------------
+
+XDUT vinp vinn refp refn vcm vcmi clk rst_n bs vdd vss sd2_modulator
+XLOAD bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
+
+.tran 1n {tstop} 0 10n uic
+.options abstol=1e-10 vntol=1e-5
+.meas tran isup avg i(VSUP) from={tstart} to={tend}
+.meas tran power_mw param='-isup*vdd*1e3'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata bits.txt v(clk) v(rst_n) v(bs)
+.endc
+
+.end

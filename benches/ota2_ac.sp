@@ -1,0 +1,276 @@
+ota2_ac: OTA2 DC gain and loop gains in the second integrator, both phase states
+* ============================================================================
+* ota2_ac.sp  OTA2 gain and phase margins, integration and hold
+* ============================================================================
+
+* OTA2 takes iota2 (5 uA) of its own bias cell. The comparator loads the
+* outputs in both states, with lat at the phi1 level of the state.
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+
+VDD          vdd      0        {vdd}
+
+* ----------------------------------------------------------------------------
+* Integration state (phi2 high, q = 1), suffix i
+* ----------------------------------------------------------------------------
+
+VCMi         vcmo_si  0        0.6
+VCMIi        vcmi_si  0        0.75
+VREFPi       refp_si  0        0.9
+VREFNi       refn_si  0        0.3
+VHIi         hi_si    0        {vdd}
+VLOi         lo_si    0        0
+RVCMi        vcmo_si  vcmoi    100
+RVCMIi       vcmi_si  vcmii    100
+RREFPi       refp_si  refpi    100
+RREFNi       refn_si  refni    100
+RHIi         hi_si    hii      50
+RLOi         lo_si    loi      50
+VINi         vin_si   0        0.6
+RINPi        vin_si   vinpi    100
+RINNi        vin_si   vinni    100
+
+XBIASi       iotbi    iotai    vdd      0        sd2_bias
+XDIODEi      iotbi    iotbi    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA1's bias input
+XOTAi        sni      spi      opi      oni      vcmoi    iotai    loi      hii      hii      loi      vdd      0        sd2_ota
+XCMPi        xpi      xni      loi      qi       qbi      vdd      0        sd2_comparator
+
+* loop opened at the OTA output pins (differential) and at cmg (common mode)
+VTPi         opi      xpi      dc 0 ac 0
+VTNi         oni      xni      dc 0 ac 0
+ITPi         0        opi      dc 0 ac 0
+ITNi         0        oni      dc 0 ac 0
+IFVi         xotai.cmg xotai.cmfb dc 0 ac 0
+IFIi         0        xotai.cmg dc 0 ac 0
+XRREFi       rrefi    0        0        rppd w=1u l=1u b=0
+IRREFi       0        rrefi    dc 0 ac 1
+
+* second integrator, side p; vinp and vinn stand for x1
+XS1Pi        vinpi    bpi      loi      hii      vdd      0        sd2_sw_sig
+XS5Pi        bpi      vcmoi    hii      loi      vdd      0        sd2_sw_sig
+XS6Pi        dpi      vcmoi    loi      hii      vdd      0        sd2_sw_sig
+XS4PPi       dpi      refpi    loi      vdd      sd2_sw_refp
+XS4PNi       dpi      refni    loi      0        sd2_sw_refn
+XS2Pi        tpi      vcmii    loi      hii      vdd      0        sd2_sw_sum
+XS3Pi        tpi      spi      hii      loi      vdd      0        sd2_sw_sum
+XCS2Pi       tpi      bpi      cap_cmim w=7u l=7u m=6
+XCD2Pi       tpi      dpi      cap_cmim w=7u l=7u m=2
+XCI2Pi       spi      xpi      cap_cmim w=7u l=7u m=12
+* wire loads, side p
+XWSPI        spi      0        cparasitic c=10f
+XWTPI        tpi      0        cparasitic c=8f
+XWBPI        bpi      0        cparasitic c=8f
+XWDPI        dpi      0        cparasitic c=5f
+XWXPI        xpi      0        cparasitic c=20f
+
+* second integrator, side n; vinp and vinn stand for x1
+XS1Ni        vinni    bni      loi      hii      vdd      0        sd2_sw_sig
+XS5Ni        bni      vcmoi    hii      loi      vdd      0        sd2_sw_sig
+XS6Ni        dni      vcmoi    loi      hii      vdd      0        sd2_sw_sig
+XS4NNi       dni      refni    hii      0        sd2_sw_refn
+XS4NPi       dni      refpi    hii      vdd      sd2_sw_refp
+XS2Ni        tni      vcmii    loi      hii      vdd      0        sd2_sw_sum
+XS3Ni        tni      sni      hii      loi      vdd      0        sd2_sw_sum
+XCS2Ni       tni      bni      cap_cmim w=7u l=7u m=6
+XCD2Ni       tni      dni      cap_cmim w=7u l=7u m=2
+XCI2Ni       sni      xni      cap_cmim w=7u l=7u m=12
+* wire loads, side n
+XWSNI        sni      0        cparasitic c=10f
+XWTNI        tni      0        cparasitic c=8f
+XWBNI        bni      0        cparasitic c=8f
+XWDNI        dni      0        cparasitic c=5f
+XWXNI        xni      0        cparasitic c=20f
+
+* operating point fixtures, shorts at DC and open above a few hertz
+LFSPI        spi      vcmii    1e9
+LFSNI        sni      vcmii    1e9
+ECMi         cmfxi    0        vol='v(xotai.vbr) + (v(opi) + v(oni))/2 - v(vcmoi)'
+LCMi         cmfxi    xotai.cmfb 1e9
+
+* ----------------------------------------------------------------------------
+* Hold state (phi1 high), suffix h
+* ----------------------------------------------------------------------------
+
+VCMh         vcmo_sh  0        0.6
+VCMIh        vcmi_sh  0        0.75
+VREFPh       refp_sh  0        0.9
+VREFNh       refn_sh  0        0.3
+VHIh         hi_sh    0        {vdd}
+VLOh         lo_sh    0        0
+RVCMh        vcmo_sh  vcmoh    100
+RVCMIh       vcmi_sh  vcmih    100
+RREFPh       refp_sh  refph    100
+RREFNh       refn_sh  refnh    100
+RHIh         hi_sh    hih      50
+RLOh         lo_sh    loh      50
+VINh         vin_sh   0        0.6
+RINPh        vin_sh   vinph    100
+RINNh        vin_sh   vinnh    100
+
+XBIASh       iotbh    iotah    vdd      0        sd2_bias
+XDIODEh      iotbh    iotbh    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA1's bias input
+XOTAh        snh      sph      oph      onh      vcmoh    iotah    hih      loh      loh      hih      vdd      0        sd2_ota
+XCMPh        xph      xnh      hih      qh       qbh      vdd      0        sd2_comparator
+
+* loop opened at the OTA output pins (differential) and at cmg (common mode)
+VTPh         oph      xph      dc 0 ac 0
+VTNh         onh      xnh      dc 0 ac 0
+ITPh         0        oph      dc 0 ac 0
+ITNh         0        onh      dc 0 ac 0
+IFVh         xotah.cmg xotah.cmfb dc 0 ac 0
+IFIh         0        xotah.cmg dc 0 ac 0
+XRREFh       rrefh    0        0        rppd w=1u l=1u b=0
+IRREFh       0        rrefh    dc 0 ac 1
+
+* second integrator, side p; vinp and vinn stand for x1
+XS1Ph        vinph    bph      hih      loh      vdd      0        sd2_sw_sig
+XS5Ph        bph      vcmoh    loh      hih      vdd      0        sd2_sw_sig
+XS6Ph        dph      vcmoh    hih      loh      vdd      0        sd2_sw_sig
+XS4PPh       dph      refph    hih      vdd      sd2_sw_refp
+XS4PNh       dph      refnh    loh      0        sd2_sw_refn
+XS2Ph        tph      vcmih    hih      loh      vdd      0        sd2_sw_sum
+XS3Ph        tph      sph      loh      hih      vdd      0        sd2_sw_sum
+XCS2Ph       tph      bph      cap_cmim w=7u l=7u m=6
+XCD2Ph       tph      dph      cap_cmim w=7u l=7u m=2
+XCI2Ph       sph      xph      cap_cmim w=7u l=7u m=12
+* wire loads, side p
+XWSPH        sph      0        cparasitic c=10f
+XWTPH        tph      0        cparasitic c=8f
+XWBPH        bph      0        cparasitic c=8f
+XWDPH        dph      0        cparasitic c=5f
+XWXPH        xph      0        cparasitic c=20f
+
+* second integrator, side n; vinp and vinn stand for x1
+XS1Nh        vinnh    bnh      hih      loh      vdd      0        sd2_sw_sig
+XS5Nh        bnh      vcmoh    loh      hih      vdd      0        sd2_sw_sig
+XS6Nh        dnh      vcmoh    hih      loh      vdd      0        sd2_sw_sig
+XS4NNh       dnh      refnh    loh      0        sd2_sw_refn
+XS4NPh       dnh      refph    hih      vdd      sd2_sw_refp
+XS2Nh        tnh      vcmih    hih      loh      vdd      0        sd2_sw_sum
+XS3Nh        tnh      snh      loh      hih      vdd      0        sd2_sw_sum
+XCS2Nh       tnh      bnh      cap_cmim w=7u l=7u m=6
+XCD2Nh       tnh      dnh      cap_cmim w=7u l=7u m=2
+XCI2Nh       snh      xnh      cap_cmim w=7u l=7u m=12
+* wire loads, side n
+XWSNH        snh      0        cparasitic c=10f
+XWTNH        tnh      0        cparasitic c=8f
+XWBNH        bnh      0        cparasitic c=8f
+XWDNH        dnh      0        cparasitic c=5f
+XWXNH        xnh      0        cparasitic c=20f
+
+* operating point fixtures, shorts at DC and open above a few hertz
+LFSPH        sph      vcmih    1e9
+LFSNH        snh      vcmih    1e9
+ECMh         cmfxh    0        vol='v(xotah.vbr) + (v(oph) + v(onh))/2 - v(vcmoh)'
+LCMh         cmfxh    xotah.cmfb 1e9
+
+* ----------------------------------------------------------------------------
+* Open-loop copy for the DC gain, suffix g
+* ----------------------------------------------------------------------------
+
+VCMg         vcmo_sg  0        0.6
+VCMIg        vcmi_sg  0        0.75
+VREFPg       refp_sg  0        0.9
+VREFNg       refn_sg  0        0.3
+VHIg         hi_sg    0        {vdd}
+VLOg         lo_sg    0        0
+RVCMg        vcmo_sg  vcmog    100
+RVCMIg       vcmi_sg  vcmig    100
+RREFPg       refp_sg  refpg    100
+RREFNg       refn_sg  refng    100
+RHIg         hi_sg    hig      50
+RLOg         lo_sg    log      50
+VDPg         inpg     vcmig    dc 0 ac 0.5
+VDNg         inng     vcmig    dc 0 ac -0.5
+XBIASg       iotbg    iotag    vdd      0        sd2_bias
+XDIODEg      iotbg    iotbg    0        0        sg13_lv_nmos w=2u l=0.13u m=4
+XOTAg        inpg     inng     opg      ong      vcmog    iotag    log      hig      hig      log      vdd      0        sd2_ota
+XCLPg        opg      vcmog    cap_cmim w=7u l=7u m=2
+XCLNg        ong      vcmog    cap_cmim w=7u l=7u m=2
+ECMg         cmfxg    0        vol='v(xotag.vbr) + (v(opg) + v(ong))/2 - v(vcmog)'
+LCMg         cmfxg    xotag.cmfb 1e9
+
+* ----------------------------------------------------------------------------
+* Gain, then loop gains by double injection
+* ----------------------------------------------------------------------------
+
+* Each loop is opened with a series voltage and a shunt current injection
+* (Tian's method). The common-mode loop is opened across the gate resistor
+* XRG of the OTA by a floating current source. XRREF, a copy of XRG, gives
+* its resistance at the corner.
+
+.control
+ac dec 10 1 100
+meas ac gain_db find vdb(opg) at=1
+alter @vdpg[acmag]=0
+alter @vdng[acmag]=0
+
+* differential loop
+alter @vtpi[acmag]=1
+alter @vtni[acmag]=1
+alter @vtni[acphase]=180
+alter @vtph[acmag]=1
+alter @vtnh[acmag]=1
+alter @vtnh[acphase]=180
+ac dec 40 1e3 1e10
+alter @vtpi[acmag]=0
+alter @vtni[acmag]=0
+alter @vtph[acmag]=0
+alter @vtnh[acmag]=0
+alter @itpi[acmag]=1
+alter @itni[acmag]=1
+alter @itni[acphase]=180
+alter @itph[acmag]=1
+alter @itnh[acmag]=1
+alter @itnh[acphase]=180
+ac dec 40 1e3 1e10
+alter @itpi[acmag]=0
+alter @itni[acmag]=0
+alter @itph[acmag]=0
+alter @itnh[acmag]=0
+
+* common-mode loop
+alter @ifvi[acmag]=1
+alter @ifvh[acmag]=1
+ac dec 40 1e3 1e10
+alter @ifvi[acmag]=0
+alter @ifvh[acmag]=0
+alter @ifii[acmag]=1
+alter @ifih[acmag]=1
+ac dec 40 1e3 1e10
+
+let tdi = -1/(1 - 1/(2*(ac2.vtpi#branch*ac3.v(opi) - ac2.v(opi)*ac3.vtpi#branch) + ac2.v(opi) + ac3.vtpi#branch))
+let ri = real(v(rrefi))
+let vxvi = (ac4.v(xotai.cmg) + ri)/ri
+let ixvi = ((ac4.v(xotai.cmfb) - ac4.v(xotai.cmg))/ri - 1)/ri
+let ixii = 1 + (ac5.v(xotai.cmfb) - ac5.v(xotai.cmg))/ri
+let tci = -1/(1 - 1/(2*(ixvi*ac5.v(xotai.cmg) - vxvi*ixii) + vxvi + ixii))
+let pdi = 180 + cph(tdi)*180/pi
+let pci = 180 + cph(tci)*180/pi
+let tdh = -1/(1 - 1/(2*(ac2.vtph#branch*ac3.v(oph) - ac2.v(oph)*ac3.vtph#branch) + ac2.v(oph) + ac3.vtph#branch))
+let rh = real(v(rrefh))
+let vxvh = (ac4.v(xotah.cmg) + rh)/rh
+let ixvh = ((ac4.v(xotah.cmfb) - ac4.v(xotah.cmg))/rh - 1)/rh
+let ixih = 1 + (ac5.v(xotah.cmfb) - ac5.v(xotah.cmg))/rh
+let tch = -1/(1 - 1/(2*(ixvh*ac5.v(xotah.cmg) - vxvh*ixih) + vxvh + ixih))
+let pdh = 180 + cph(tdh)*180/pi
+let pch = 180 + cph(tch)*180/pi
+
+meas ac fu_int when vdb(tdi)=0 fall=1
+meas ac pm_int_deg find pdi at=fu_int
+meas ac fc_int when vdb(tci)=0 fall=1
+meas ac cm_pm_int_deg find pci at=fc_int
+meas ac fu_hold when vdb(tdh)=0 fall=1
+meas ac pm_hold_deg find pdh at=fu_hold
+meas ac fc_hold when vdb(tch)=0 fall=1
+meas ac cm_pm_hold_deg find pch at=fc_hold
+let pm_deg = min(pm_int_deg, pm_hold_deg)
+let cm_pm_deg = min(cm_pm_int_deg, cm_pm_hold_deg)
+let ugf_mhz = fu_int/1e6
+let ugf_hold_mhz = fu_hold/1e6
+print pm_deg cm_pm_deg ugf_mhz ugf_hold_mhz
+.endc
+
+.end

@@ -1,0 +1,230 @@
+* ============================================================================
+* sd2_ota.sp  TAT folded-cascode OTA with switched-capacitor CMFB
+* ============================================================================
+
+* Every TAT slice repeats the MD/MS pair as separate instances. The kit draws
+* one w and l shift per instance whatever its m, so slicing the pair, the
+* folding sources and the sinks averages that shift down.
+
+.subckt sd2_ota inp inn outp outn vcm ibias p1 p1b p2 p2b vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias network, all from the ibias current
+* ----------------------------------------------------------------------------
+
+* reference diode and mirrors
+XMBD      ibias  ibias  bm     vss  sg13_lv_nmos w=2.0u l=0.13u m=2  $ TAT 2/1, (W/L)eq 10.3, unit of every NMOS mirror
+XMBS      bm     ibias  vss    vss  sg13_lv_nmos w=2.0u l=0.13u m=1
+XMTD      tail   ibias  tm     vss  sg13_lv_nmos w=2.0u l=0.13u m=36  $ 18 units, 160 uA, Vds 0.24 V at vcmi 0.75 V
+XMTS      tm     ibias  vss    vss  sg13_lv_nmos w=2.0u l=0.13u m=18
+XMB1D     vbp    ibias  b1m    vss  sg13_lv_nmos w=2.0u l=0.13u m=2  $ 10 uA into the folding replica
+XMB1S     b1m    ibias  vss    vss  sg13_lv_nmos w=2.0u l=0.13u m=1
+XMB3D     vcp    ibias  b3m    vss  sg13_lv_nmos w=2.0u l=0.13u m=2  $ 10 uA into the PMOS cascode bias
+XMB3S     b3m    ibias  vss    vss  sg13_lv_nmos w=2.0u l=0.13u m=1
+
+* folding replica, 1/18 of one folding source with its resistor
+XRB_1     vdd    vbpr1  vss  rppd w=1u l=3.0u b=0  $ six units in series, 18 times the folding resistor
+XRB_2     vbpr1  vbpr2  vss  rppd w=1u l=3.0u b=0
+XRB_3     vbpr2  vbpr3  vss  rppd w=1u l=3.0u b=0
+XRB_4     vbpr3  vbpr4  vss  rppd w=1u l=3.0u b=0
+XRB_5     vbpr4  vbpr5  vss  rppd w=1u l=3.0u b=0
+XRB_6     vbpr5  vbpr   vss  rppd w=1u l=3.0u b=0
+XMB2D     vbp    vbp    b2m    vdd  sg13_lv_pmos w=3.0u l=0.13u m=4  $ TAT 4/1, one folding slice unit
+XMB2S     b2m    vbp    vbpr   vdd  sg13_lv_pmos w=3.0u l=0.13u m=1
+
+* PMOS cascode bias
+XMB4D     vcp    vcp    b4m    vdd  sg13_lv_pmos w=0.25u l=0.13u m=2  $ narrow diode, leaves about 0.2 V on the folding source
+XMB4S     b4m    vcp    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u m=1
+
+* NMOS cascode bias
+XMB5D     vcn    vbp    b5m    vdd  sg13_lv_pmos w=1.5u l=0.13u m=4  $ 10 uA from the folding replica gate
+XMB5S     b5m    vbp    vdd    vdd  sg13_lv_pmos w=1.5u l=0.13u m=1
+XMB6D     vcn    vcn    b6m    vss  sg13_lv_nmos w=0.3u l=0.13u m=2  $ narrow diode, sets the sink Vds with XRN
+XMB6S     b6m    vcn    vcnr   vss  sg13_lv_nmos w=0.3u l=0.13u m=1
+XRN       vcnr   vss    vss  rppd w=0.5u l=17u b=0  $ about 8.8 kohm; the I R drop tracks the constant-gm bias
+
+* CMFB reference, 1/10 of one sink with its resistor
+XMB7D     vbr    vbp    b7m    vdd  sg13_lv_pmos w=1.5u l=0.13u m=4  $ 10 uA
+XMB7S     b7m    vbp    vdd    vdd  sg13_lv_pmos w=1.5u l=0.13u m=1
+XMB8D     vbr    vbr    b8m    vss  sg13_lv_nmos w=1.0u l=0.13u m=4  $ one sink slice
+XMB8S     b8m    vbr    vbrr   vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XRR_1     vbrr   vbrr1  vss  rppd w=1u l=2.0u b=0  $ five units in series, 10 times the sink resistor
+XRR_2     vbrr1  vbrr2  vss  rppd w=1u l=2.0u b=0
+XRR_3     vbrr2  vbrr3  vss  rppd w=1u l=2.0u b=0
+XRR_4     vbrr3  vbrr4  vss  rppd w=1u l=2.0u b=0
+XRR_5     vbrr4  vss    vss  rppd w=1u l=2.0u b=0
+
+* ----------------------------------------------------------------------------
+* Input pair and tail
+* ----------------------------------------------------------------------------
+
+* inp drives the folding node of outn, so outp rises with inp
+XM1PD_1   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3  $ 8 slices of TAT 3/1, (W/L)eq 185, gm/ID 19 at 80 uA
+XM1PS_1   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_2   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_2   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_3   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_3   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_4   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_4   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_5   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_5   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_6   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_6   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_7   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_7   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_8   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1PS_8   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_1   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3  $ 8 slices of TAT 3/1, (W/L)eq 185, gm/ID 19 at 80 uA
+XM1NS_1   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_2   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_2   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_3   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_3   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_4   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_4   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_5   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_5   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_6   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_6   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_7   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_7   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1ND_8   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
+XM1NS_8   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+
+* ----------------------------------------------------------------------------
+* Folding sources, degenerated
+* ----------------------------------------------------------------------------
+
+XR2P_1    vdd    degp   vss  rppd w=1u l=3.0u b=0  $ three units in parallel, about 280 ohm, divides the source gm and its noise by 1.7
+XR2P_2    vdd    degp   vss  rppd w=1u l=3.0u b=0
+XR2P_3    vdd    degp   vss  rppd w=1u l=3.0u b=0
+XR2N_1    vdd    degn   vss  rppd w=1u l=3.0u b=0  $ three units in parallel, about 280 ohm, divides the source gm and its noise by 1.7
+XR2N_2    vdd    degn   vss  rppd w=1u l=3.0u b=0
+XR2N_3    vdd    degn   vss  rppd w=1u l=3.0u b=0
+XM2PD_1   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12  $ 6 slices of TAT 4/1, (W/L)eq 332, 180 uA
+XM2PS_1   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2PD_2   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2PS_2   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2PD_3   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2PS_3   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2PD_4   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2PS_4   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2PD_5   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2PS_5   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2PD_6   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2PS_6   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2ND_1   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12  $ 6 slices of TAT 4/1, (W/L)eq 332, 180 uA
+XM2NS_1   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2ND_2   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2NS_2   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2ND_3   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2NS_3   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2ND_4   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2NS_4   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2ND_5   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2NS_5   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2ND_6   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM2NS_6   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+
+* ----------------------------------------------------------------------------
+* Cascodes
+* ----------------------------------------------------------------------------
+
+XM3PD_1   outp   vcp    3pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24  $ TAT 2/1, (W/L)eq 369, weak inversion for headroom
+XM3PS_1   3pm    vcp    foldp  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM3PD_2   outp   vcp    3pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24
+XM3PS_2   3pm    vcp    foldp  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM3ND_1   outn   vcp    3nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24  $ TAT 2/1, (W/L)eq 369, weak inversion for headroom
+XM3NS_1   3nm    vcp    foldn  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM3ND_2   outn   vcp    3nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24
+XM3NS_2   3nm    vcp    foldn  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
+XM4PD_1   outp   vcn    4pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16  $ TAT 2/1, (W/L)eq 164
+XM4PS_1   4pm    vcn    casp   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
+XM4PD_2   outp   vcn    4pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16
+XM4PS_2   4pm    vcn    casp   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
+XM4ND_1   outn   vcn    4nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16  $ TAT 2/1, (W/L)eq 164
+XM4NS_1   4nm    vcn    casn   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
+XM4ND_2   outn   vcn    4nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16
+XM4NS_2   4nm    vcn    casn   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
+
+* ----------------------------------------------------------------------------
+* Output sinks, gates on the CMFB node
+* ----------------------------------------------------------------------------
+
+XM5PD_1   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4  $ 10 slices of TAT 4/1, (W/L)eq 61.5, 100 uA
+XM5PS_1   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_2   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_2   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_3   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_3   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_4   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_4   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_5   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_5   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_6   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_6   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_7   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_7   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_8   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_8   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_9   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_9   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5PD_10  casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5PS_10  5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_1   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4  $ 10 slices of TAT 4/1, (W/L)eq 61.5, 100 uA
+XM5NS_1   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_2   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_2   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_3   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_3   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_4   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_4   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_5   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_5   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_6   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_6   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_7   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_7   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_8   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_8   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_9   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_9   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XM5ND_10  casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
+XM5NS_10  5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
+XR5P_1    sinkp  vss    vss  rppd w=1u l=2.0u b=0  $ two units in parallel, about 290 ohm
+XR5P_2    sinkp  vss    vss  rppd w=1u l=2.0u b=0
+XR5N_1    sinkn  vss    vss  rppd w=1u l=2.0u b=0  $ two units in parallel, about 290 ohm
+XR5N_2    sinkn  vss    vss  rppd w=1u l=2.0u b=0
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB, C1 = 10 C2
+* ----------------------------------------------------------------------------
+
+* C2 is charged to vcm - vbr on p1 and shares charge with C1 on p2. The
+* gate resistor lets the testbench open the common-mode loop at cmg.
+
+XC1P      outp   cmfb   cap_cmim w=3.1u l=3.1u m=10  $ C1, 10 Cc of 14.9 fF
+XC1N      outn   cmfb   cap_cmim w=3.1u l=3.1u m=10
+XC2P      c2tp   c2bp   cap_cmim w=3.1u l=3.1u       $ C2, one Cc
+XC2N      c2tn   c2bn   cap_cmim w=3.1u l=3.1u
+XRG       cmfb   cmg    vss  rppd w=1u l=1u b=0      $ about 330 ohm, pole near 2 GHz
+
+XSAPN     c2tp   p1     vcm    vss  sg13_lv_nmos w=0.5u l=0.2u  $ switches load only 15 fF, L 0.2 um
+XSAPP     c2tp   p1b    vcm    vdd  sg13_lv_pmos w=1u l=0.2u
+XSBPN     c2bp   p1     vbr    vss  sg13_lv_nmos w=0.5u l=0.2u
+XSBPP     c2bp   p1b    vbr    vdd  sg13_lv_pmos w=1u l=0.2u
+XSCPN     c2tp   p2     outp   vss  sg13_lv_nmos w=0.5u l=0.2u
+XSCPP     c2tp   p2b    outp   vdd  sg13_lv_pmos w=1u l=0.2u
+XSDPN     c2bp   p2     cmfb   vss  sg13_lv_nmos w=0.5u l=0.2u
+XSDPP     c2bp   p2b    cmfb   vdd  sg13_lv_pmos w=1u l=0.2u
+XSANN     c2tn   p1     vcm    vss  sg13_lv_nmos w=0.5u l=0.2u  $ switches load only 15 fF, L 0.2 um
+XSANP     c2tn   p1b    vcm    vdd  sg13_lv_pmos w=1u l=0.2u
+XSBNN     c2bn   p1     vbr    vss  sg13_lv_nmos w=0.5u l=0.2u
+XSBNP     c2bn   p1b    vbr    vdd  sg13_lv_pmos w=1u l=0.2u
+XSCNN     c2tn   p2     outn   vss  sg13_lv_nmos w=0.5u l=0.2u
+XSCNP     c2tn   p2b    outn   vdd  sg13_lv_pmos w=1u l=0.2u
+XSDNN     c2bn   p2     cmfb   vss  sg13_lv_nmos w=0.5u l=0.2u
+XSDNP     c2bn   p2b    cmfb   vdd  sg13_lv_pmos w=1u l=0.2u
+
+.ends sd2_ota

@@ -1,0 +1,112 @@
+========================
+Design failures and fixes
+========================
+
+Each entry gives the failure as it was seen in simulation, its cause and
+the fix that is now in the design or bench.
+
+1 OTA
+=====
+
+1.1 Gain of 38 to 40 dB in the first cut
+  The folding and sink TATs sat in triode. A TAT saturates only when its
+  drain-source voltage covers the drop Vx across MS as well. The cascode
+  bias diodes were resized, an rppd was put in series with the vcn diode,
+  and the folding sources and sinks were degenerated.
+
+1.2 Common-mode loop not opened by the AC bench
+  Breaking the loop at the output pins leaves C1 closed inside the cell,
+  so the first common-mode loop gain read -34 dB. A 330 ohm rppd now sits
+  between the CMFB node and the sink gates, and the bench injects across it.
+
+1.3 Common-mode loop gain spoiled at low frequency
+  The injection resistance had been taken from a 1 uA operating point,
+  which is only as exact as the simulator's voltage tolerance. The bench
+  now reads it from an AC run of an identical rppd.
+
+1.4 Folding current of 230 uA against 180 uA
+  The head resistance of rppd broke the ratio between a folding resistor
+  and its replica. Both are now made of identical unit resistors, in
+  parallel for the source and in series for the replica.
+
+1.5 Gain of 49.6 dB at ff_hot
+  The I R drop of the vcn resistor grows with the constant-gm current when
+  hot and squeezed the NMOS cascode. XRN was cut from 14 kohm to 8.8 kohm.
+
+1.6 Model warnings from rppd
+  Resistor bodies tied to vdd gave vmax warnings. Every rppd body now goes
+  to vss.
+
+2 Bias
+======
+
+2.1 20% line sensitivity
+  A minimum-length TAT PMOS mirror let iota1 move 20% from 1.08 to 1.32 V at
+  ss_cold, because vpg follows the supply. The mirror and outputs are now
+  L = 1 um PMOS devices (about 10% left).
+
+2.2 No start-up at ss_cold and 1.32 V with a long-L NMOS core
+  vng reached only 0.46 V, too weak for the sense device against the
+  pull-up, and the current came out at 12 uA. The minimum-length TAT core
+  was kept and the sense TAT widened.
+
+3 Comparator
+============
+
+3.1 Hysteresis on 1 mV inputs
+  Driven straight from the latch nodes, the NAND SR latch loaded them with a
+  capacitance that depended on the stored q, and 15 of 36 decisions repeated
+  the previous one. Inverters that reset low every cycle now drive a NOR SR
+  latch.
+
+3.2 Metastable SR latch in cmp_decide
+  The operating point left q = qb = 0.54 V. The bench sets q with .ic and
+  does not count the first decision.
+
+4 Switches and phase generator
+==============================
+
+4.1 Wide PMOS fingers
+  A 20 um sg13_lv_pmos finger conducted no better than a 10 um one. Every
+  wide switch device is split into 5 um fingers with ng.
+
+4.2 S3 strength at high supply
+  With the refn switch at L = 0.13 um, S3 was only 1.9 to 2.9 times
+  stronger than S4 at 1.32 V. refn now has L = 0.3 um, S3's PMOS was
+  widened to 480 um, and its NMOS half tracks the supply as refn does.
+
+4.3 Operating point of clk_phases at ss_cold
+  Gmin and source stepping failed and ngspice fell back to a transient
+  operating point. A .nodeset on the phase lines starts the bench in phi2.
+
+4.4 Complement skew
+  Kit buffers pull up about 1.5 times slower than they pull down, which
+  gave 0.126 ns of skew at tt. A split pair with a small keeper and
+  tied-input NAND pull-ups hold the skew under 26 ps.
+
+4.5 Gap too short and too spread
+  One delay cell gave a 0.58 ns gap at ff_hot, and plain gates spread 2.3
+  times over the corners. dlygate4sd3 chains spread only 1.6 times.
+
+4.6 DAC selects late
+  dp and dn fell one gate after phi2d, so an S4 could still be on when S1
+  closed. The phase-1 gate now also waits for dp and dn, and the selects
+  share phi2d's driver chain.
+
+5 Benches
+=========
+
+5.1 Final value outside the run
+  int1_step read its final value at the last time point, which ngspice
+  reported as out of interval. The run now stops at the rising clock edge
+  that ends the stretched phase.
+
+5.2 Control-block comparisons
+  ``a < b ? a : b`` in a .control block gave wrong results, because ``<``
+  and ``>`` are redirections there. Minimum and maximum are written with
+  abs(), comparisons with gt and lt.
+
+5.3 Step limits set by the print step
+  ngspice limits the internal step to the print step when no maximum is
+  given, so 0.1 ns print steps cost 16 CPU minutes for 6 us of the first
+  integrator. The benches give tstep and a separate maximum step.
