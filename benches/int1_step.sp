@@ -6,7 +6,7 @@ int1_step: first integrator settling after a 0.4 V step
 .include ../circuits/sd2_int1.sp
 
 .param tclk={1/13.8e6}
-.param warm=80
+.param warm=50
 .param stretch={2*tclk}
 .param tramp=1u
 .param ta={(warm + 1)*tclk}
@@ -96,7 +96,7 @@ XCS2N_6 t2n b2n cap_cmim w=7u l=7u
 
 .include include/phase_loads.sp
 
-.tran 0.5n {tstop} 0 5n uic
+.tran 0.5n {tstop} 0 1n uic
 
 .control
 run

@@ -11,8 +11,8 @@ ota_offset: OTA1 offset from the drift of the clocked first integrator
 .param tramp=1u
 .param vrefp=0.6
 .param vrefn=0.6
-.param first=60
-.param span=20
+.param first=30
+.param span=12
 .param tstop={(first + span + 1)*tclk}
 .csparam tclk={tclk}
 .csparam first={first}

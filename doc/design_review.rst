@@ -1,0 +1,108 @@
+=====================
+Design review results
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by working concrete failing cases
+through it. A second reading of the plan and the specification added cases
+R2-1 and R2-2. The table gives each case, its severity, the fix that is in
+the design or the reason for none, and the run that covers it. The runs are
+benches of ``signoff/sd2.toml``, judged by ``signoff run`` at tt, ss_cold and
+ff_hot unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - Strong-inversion loads referred about 14 mV of offset to the input
+     - blocks ota_offset
+     - NMOS pair at gm/ID 19, degenerated PMOS folding sources and NMOS
+       sinks, pair and loads split into repeated instances so that the
+       kit's per-instance length draw averages out
+     - ota_offset, 30 samples (row ota_offset)
+   * - DR-2
+     - Flicker noise about 11 times the budget, SNDR near 64 dB
+     - blocks sndr
+     - NMOS pair, degenerated loads; the estimate from .noise is still 370 to
+       379 nV/rtHz against 330, so the row stays open
+     - ota_noise (row ota1_noise, pending); sndr through the model, not
+       built
+   * - DR-3
+     - Second DAC wired through Cs2 gave b2 of 0.5 to 0.7
+     - blocks sndr
+     - Cs2 goes to vcm on phi2; Cd2 alone forms the second DAC
+     - int2_coef (rows int2_a2_* and int2_b2_*), mod_dc
+   * - DR-4
+     - Settling counted with typical unity-gain frequency at ss_cold
+     - blocks settling
+     - OTA sized at ss_cold with wcs passives; S3 plus S4 under 150 ohm
+     - int1_step (row settling), sw_ron (row dac_switch_path)
+   * - DR-5
+     - OTA2 margin below 60 deg in its hold phase
+     - blocks ota2_pm
+     - Both phase states simulated and the lower margin reported; OTA2 at
+       half current
+     - ota2_ac (row ota2_pm)
+   * - DR-6
+     - Summing-node kick starves the cascode on full-scale steps
+     - costs settling margin
+     - S3 closes before S4 and is at least three times stronger
+     - int1_step full-scale opposite-bit step (settle_fs_ns); sw_ron (row
+       s3_strength); clk_phases (lag_ns)
+   * - DR-7
+     - Transmission gates with little overdrive at mid-rail
+     - minor
+     - Gates sized at ss, 0 C, 1.08 V with body effect; wide PMOS split into
+       5 um fingers
+     - sw_ron, largest on-resistance over 0.3 to 0.9 V at each corner
+   * - DR-8
+     - Offset bench at the wrong input common mode, on a floating node
+     - blocks ota_offset
+     - Offset measured from the drift of the clocked first integrator at zero
+       input; no bench relies on the transient operating point (transient
+       benches start from the zero state with uic, AC benches set floating
+       nodes with 1 GH inductors)
+     - ota_offset
+   * - DR-9
+     - Saturation voltages grow from 0 C to 70 C under a constant-gm bias
+     - costs margin
+     - a1 = 1/6 and pair in moderate inversion; the crossing run of ota_ac at
+       ss, 70 C, 1.08 V gave 49.1 dB of gain, so that case is unmet and
+       listed
+     - ota_ac with ``--at temp=70`` at ss_cold (run outside CI)
+   * - DR-10
+     - Holding q in reset opened the loop; bias start not bounded
+     - costs DC-row margin
+     - rst_n clears only the output flop; bias start timed from the start of
+       the supply ramp
+     - bias_start (row bias_startup), clk_phases (rows output_flop,
+       output_reset), mod_dc
+   * - DR-11
+     - CI CPU time understated
+     - costs CI time
+     - CPU time of one whole-modulator run measured and written in the
+       README
+     - README, section 2
+   * - R2-1
+     - Gain, margin and settling rows are required on the extracted layout,
+       but a schematic-only configuration would pass them
+     - blocks release
+     - Not built yet: sd2_ota is not drawn. Its layout will get a
+       configuration of kind analog that applies ota_gain, ota_pm and
+       settling to the extracted netlist at every corner, with DRC and LVS
+     - listed as sd2_ota_layout in signoff/pending
+   * - R2-2
+     - A final value taken at the end of a 33 ns phi2 hides a slow tail
+     - blocks settling
+     - int1_step stretches the measured phi2 to 2.5 clock periods (181 ns),
+       takes the final value at its end and reports the last time the output
+       is outside the 0.1% band
+     - int1_step (row settling)
