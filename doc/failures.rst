@@ -110,3 +110,24 @@ the fix that is now in the design or bench.
   ngspice limits the internal step to the print step when no maximum is
   given, so 0.1 ns print steps cost 16 CPU minutes for 6 us of the first
   integrator. The benches give tstep and a separate maximum step.
+
+5.4 Time step too small at clock edges
+  The whole-modulator runs stopped with "Timestep too small ... trouble with
+  node vdd" at rising clock edges (at 0.98, 2.07, 6.56, 8.37, 10.98 and
+  11.63 us in different runs), whatever the relative tolerance, integration
+  method or shape of the bench clock. The bench supply then had 0.5 ohm of
+  source resistance, so the gate charge of the phase drivers moved vdd at
+  every edge. With 20 mohm, which stands for a regulated rail with its
+  decoupling, a 1.6 us run passed the edge that had failed before.
+
+5.5 Run time of the whole modulator
+  About 95% of the time points fall in the 6 ns after each clock edge, where
+  the phases switch and the OTAs slew. At a relative tolerance of 1e-4 a run
+  took about 145 CPU seconds per simulated microsecond, so mod_dc uses 1e-3.
+  A run still takes several times the 6 CPU minutes of the budget; this is
+  open.
+
+5.6 ngspice repeats a failed batch analysis
+  After a transient stopped on a time step error inside a .control block,
+  ngspice in batch mode ran the analysis a second time, which doubled the
+  CPU time of every failed run.

@@ -19,7 +19,28 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/6
 
 ## 2 Results
 
-The figures below come from the schematic, from the sign-off run named in each row.
+Every figure below comes from the schematic; nothing is drawn or extracted yet, and the model is not written. The run "CI" is `signoff run signoff/sd2.toml` on a clean clone (2026-12-23, 8 cores). The run "sim" is `signoff sim signoff/sd2.toml BENCH` of that bench at each corner during design, on the same circuits. Rows that are not met, or not measured, stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | not measured | | | schematic | CI | open: mod_dc exceeds the 30-minute bench time-out |
+| dc_mean, mean error at every corner | 0.015 max | not measured | not measured | not measured | schematic | CI | open, as above |
+| power | 1.5 mW max | not measured | | | schematic | CI | open, as above |
+| ota_gain, OTA1 DC gain | 50 dB min | 53.8 dB | 55.0 dB | 51.9 dB | schematic | CI | met on the schematic |
+| ota_pm, OTA1 phase margin, lower state | 60 deg min | 78.3 deg | 82.4 deg | 77.1 deg | schematic | CI | met on the schematic |
+| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 97.8 deg | 97.2 deg | 98.6 deg | schematic | CI | met on the schematic |
+| settling, 0.4 V step to 0.1% | 30 ns max | 15.2 ns | 18.4 ns | 12.8 ns | schematic | CI | met on the schematic |
+| ota_offset, sigma of 30 samples | 3 mV max | 20.0 mV | | | schematic | CI | open |
+| ota2_pm, OTA2 phase margin, lower state | 60 deg min | 68.9 deg | 68.1 deg | 69.0 deg | schematic | CI | met on the schematic |
+| ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 102.1 deg | 101.0 deg | 103.1 deg | schematic | CI | met on the schematic |
+| bias_startup, from the start of the ramp | 2 us max | 0.92 us | 1.06 us | 0.91 us | schematic | CI | met on the schematic |
+| sndr, peak SNDR | 66 dB min | | | | model | | open: model not built |
+| model_agreement | 0.01 max | | | | model | | open: model not built |
+| logic rows (bench, reset, slack, route) | | | | | logic | | open: logic not written |
+
+The full-scale opposite-bit step settles in 15.4 ns (tt), 18.6 ns (ss_cold) and 12.9 ns (ff_hot) in the same CI run. The rows of the design review are in `doc/design_review.rst`; their figures over the three corners are a2 = 0.493 to 0.500 and b2 = 0.166 (int2_coef, CI), 104 ohm for S3 in series with S4 (125 ohm at ss_cold, sw_ron, CI), non-overlap gaps of 1.21 to 2.25 ns over the three corners (clk_phases, CI) and no wrong comparator decision at any corner (cmp_decide, CI). OTA1's input noise at 1 kHz is 370 to 379 nV/rtHz over the corners, an estimate from .noise because ngspice has no periodic noise analysis (ota_noise, CI); the budget of 330 nV/rtHz is not met.
+
+Run time (DR-11): a whole-modulator run did not finish inside signoff's 30-minute bench time-out in the CI run, with nine runs sharing eight cores. Runs by hand at tt took about 145 CPU seconds per simulated microsecond at a relative tolerance of 1e-4 and about 44 at 1e-3 over the first 2.5 us, so one 16 us run takes well over the 6 CPU-minute budget. The CI run took 81 minutes of wall time and 547 CPU minutes on 8 cores, against the 30-minute aim. It ended SIGNOFF FAIL only because the three time-outs of mod_dc were not yet on the list of open items; they are listed now.
 
 ## 3 Set-up and use
 
