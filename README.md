@@ -19,7 +19,7 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/6
 
 ## 2 Results
 
-Every figure below comes from the schematic; nothing is drawn or extracted yet, and the model is not written. The run "CI" is `signoff run signoff/sd2.toml` on a clean clone (2026-12-23, 8 cores). The run "sim" is `signoff sim signoff/sd2.toml BENCH` of that bench at each corner during design, on the same circuits. Rows that are not met, or not measured, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic; nothing is drawn or extracted yet, and the model is not written. The run "CI" is `signoff run signoff/sd2.toml` on a clean clone (2026-12-23, 8 cores). Rows that are not met, or not measured, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
