@@ -109,7 +109,8 @@ the fix that is now in the design or bench.
 5.3 Step limits set by the print step
   ngspice limits the internal step to the print step when no maximum is
   given, so 0.1 ns print steps cost 16 CPU minutes for 6 us of the first
-  integrator. The benches give tstep and a separate maximum step.
+  integrator. The transient benches now use a print step of 0.5 to 1 ns,
+  and int1_step limits its step to 1 ns for the settling band.
 
 5.4 Time step too small at clock edges
   The whole-modulator runs stopped with "Timestep too small ... trouble with
