@@ -64,6 +64,7 @@ let start_us = settled * 1e6
 let iota1_ua = iota1_end * 1e6
 let iota2_ua = iota2_end * 1e6
 print start_us iota1_ua iota2_ua
+quit
 .endc
 
 .end

@@ -6,6 +6,7 @@ clk_phases phase timing of the clock generator under its switch loads
 .include ../circuits/sd2_clkgen.sp
 .include ../circuits/sd2_sw_sig.sp
 .include ../circuits/sd2_sw_sum.sp
+.include ../circuits/sd2_sw_sum2.sp
 .include ../circuits/sd2_sw_refp.sp
 .include ../circuits/sd2_sw_refn.sp
 .include ../circuits/sd2_comparator.sp
@@ -70,12 +71,12 @@ xbsff    bs_q bs_qn clk bs vdd vdd 0 sg13g2_dfrbp_1
 * Channels sit on the bench sources, so each gate sees its working bias.
 xs2p     vcmi vcmi phi1e  phi1eb vdd 0 sd2_sw_sum
 xs2n     vcmi vcmi phi1e  phi1eb vdd 0 sd2_sw_sum
-xs2pp    vcmi vcmi phi1e  phi1eb vdd 0 sd2_sw_sum
-xs2nn    vcmi vcmi phi1e  phi1eb vdd 0 sd2_sw_sum
+xs2pp    vcmi vcmi phi1e  phi1eb vdd 0 sd2_sw_sum2
+xs2nn    vcmi vcmi phi1e  phi1eb vdd 0 sd2_sw_sum2
 xs3p     vcmi vcmi phi2   phi2b  vdd 0 sd2_sw_sum
 xs3n     vcmi vcmi phi2   phi2b  vdd 0 sd2_sw_sum
-xs3pp    vcmi vcmi phi2   phi2b  vdd 0 sd2_sw_sum
-xs3nn    vcmi vcmi phi2   phi2b  vdd 0 sd2_sw_sum
+xs3pp    vcmi vcmi phi2   phi2b  vdd 0 sd2_sw_sum2
+xs3nn    vcmi vcmi phi2   phi2b  vdd 0 sd2_sw_sum2
 
 xs1p     vcm  vcm  phi1d  phi1db vdd 0 sd2_sw_sig
 xs1n     vcm  vcm  phi1d  phi1db vdd 0 sd2_sw_sig
@@ -101,28 +102,20 @@ vinn     inn_src   0         0.59
 rinn     inn_src   cmp_inn   100
 xcmp     cmp_inp cmp_inn phi1e cmp_q cmp_qb vdd 0 sd2_comparator
 
-* CMFB switch gates of both OTAs, estimated
-xcm1     phi1d     0  cparasitic c=10f
-xcm1b    phi1db    0  cparasitic c=10f
-xcm2     phi2      0  cparasitic c=10f
-xcm2b    phi2b     0  cparasitic c=10f
+* CMFB switch gates of both OTAs. Each line drives eight 0.5 um NMOS or
+* 1 um PMOS gates at L 0.2 um, lumped here into one eight-finger device.
+xcm1     vcm  phi1d  vcm  0    sg13_lv_nmos w=4u l=0.2u ng=8
+xcm1b    vcm  phi1db vcm  vdd  sg13_lv_pmos w=8u l=0.2u ng=8
+xcm2     vcm  phi2   vcm  0    sg13_lv_nmos w=4u l=0.2u ng=8
+xcm2b    vcm  phi2b  vcm  vdd  sg13_lv_pmos w=8u l=0.2u ng=8
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
-xw1e     phi1e     0  cparasitic c=20f
-xw1eb    phi1eb    0  cparasitic c=20f
-xw1d     phi1d     0  cparasitic c=20f
-xw1db    phi1db    0  cparasitic c=20f
-xw2      phi2      0  cparasitic c=20f
-xw2b     phi2b     0  cparasitic c=20f
-xw2d     phi2d     0  cparasitic c=20f
-xw2db    phi2db    0  cparasitic c=20f
-xwdp     dp        0  cparasitic c=20f
-xwdpb    dpb       0  cparasitic c=20f
-xwdn     dn        0  cparasitic c=20f
-xwdnb    dnb       0  cparasitic c=20f
+* The modulator's own wire loads, which hang on vss
+vss      vss       0         0
+.include include/phase_loads.sp
 xwbs     bs        0  cparasitic c=10f
 
 * ----------------------------------------------------------------------------
@@ -273,6 +266,7 @@ echo "phi2_ns = $&phi2_ns"
 echo "edge_ns = $&edge_ns"
 echo "bs_ok = $&bs_ok"
 echo "bs_reset = $&bs_reset"
+quit
 .endc
 
 .end

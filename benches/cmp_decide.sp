@@ -129,6 +129,7 @@ let wrong_cm075 = wrong_cm[2]
 let kick_mv     = kick * 1e3
 print wrong tq_ns toggles
 print wrong_cm060 wrong_cm045 wrong_cm075 tq_cm060_ns tq_cm045_ns tq_cm075_ns kick_mv
+quit
 .endc
 
 .end

@@ -75,8 +75,8 @@ XS1P x1p b2p phi1d phi1db vdd vss sd2_sw_sig
 XS1N x1n b2n phi1d phi1db vdd vss sd2_sw_sig
 XS5P b2p vcm phi2d phi2db vdd vss sd2_sw_sig
 XS5N b2n vcm phi2d phi2db vdd vss sd2_sw_sig
-XS2P t2p vcmi phi1e phi1eb vdd vss sd2_sw_sum
-XS2N t2n vcmi phi1e phi1eb vdd vss sd2_sw_sum
+XS2P t2p vcmi phi1e phi1eb vdd vss sd2_sw_sum2
+XS2N t2n vcmi phi1e phi1eb vdd vss sd2_sw_sum2
 XCS2P_1 t2p b2p cap_cmim w=7u l=7u
 XCS2P_2 t2p b2p cap_cmim w=7u l=7u
 XCS2P_3 t2p b2p cap_cmim w=7u l=7u
@@ -118,6 +118,7 @@ let settle_fs_ns = (lastb - t2b)*1e9
 let step_a_v = xa1 - xa0
 let step_b_v = xb1 - xb0
 print settle_ns settle_fs_ns step_a_v step_b_v
+quit
 .endc
 
 .end

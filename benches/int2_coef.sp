@@ -75,6 +75,7 @@ meas tran xe find xd at=$&td
 let b2 = abs((xb - xa) - (xc - xb))/(2*0.6)
 let a2 = ((xe - xc) - (xc - xa))/(2*0.1)
 print a2 b2
+quit
 .endc
 
 .end

@@ -9,7 +9,7 @@ mod_dc: whole modulator at a DC input
 .param tramp=1u
 .param vrefp=0.9
 .param vrefn=0.3
-.param trelease=5u
+.param trelease=2u
 .param tclk={1/13.8e6}
 .param tstart={trelease + 16.5*tclk}
 .param tend={trelease + 144.5*tclk}
@@ -53,6 +53,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata bits.txt v(clk) v(rst_n) v(bs)
+quit
 .endc
 
 .end

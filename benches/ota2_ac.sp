@@ -34,7 +34,7 @@ RINNi        vin_si   vinni    100
 
 XBIASi       iotbi    iotai    vdd      0        sd2_bias
 XDIODEi      iotbi    iotbi    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA1's bias input
-XOTAi        sni      spi      opi      oni      vcmoi    iotai    loi      hii      hii      loi      vdd      0        sd2_ota
+XOTAi        sni      spi      opi      oni      vcmoi    iotai    loi      hii      hii      loi      vdd      0        sd2_ota2
 XCMPi        xpi      xni      loi      qi       qbi      vdd      0        sd2_comparator
 
 * loop opened at the OTA output pins (differential) and at cmg (common mode)
@@ -53,8 +53,8 @@ XS5Pi        bpi      vcmoi    hii      loi      vdd      0        sd2_sw_sig
 XS6Pi        dpi      vcmoi    loi      hii      vdd      0        sd2_sw_sig
 XS4PPi       dpi      refpi    loi      vdd      sd2_sw_refp
 XS4PNi       dpi      refni    loi      0        sd2_sw_refn
-XS2Pi        tpi      vcmii    loi      hii      vdd      0        sd2_sw_sum
-XS3Pi        tpi      spi      hii      loi      vdd      0        sd2_sw_sum
+XS2Pi        tpi      vcmii    loi      hii      vdd      0        sd2_sw_sum2
+XS3Pi        tpi      spi      hii      loi      vdd      0        sd2_sw_sum2
 XCS2Pi       tpi      bpi      cap_cmim w=7u l=7u m=6
 XCD2Pi       tpi      dpi      cap_cmim w=7u l=7u m=2
 XCI2Pi       spi      xpi      cap_cmim w=7u l=7u m=12
@@ -71,8 +71,8 @@ XS5Ni        bni      vcmoi    hii      loi      vdd      0        sd2_sw_sig
 XS6Ni        dni      vcmoi    loi      hii      vdd      0        sd2_sw_sig
 XS4NNi       dni      refni    hii      0        sd2_sw_refn
 XS4NPi       dni      refpi    hii      vdd      sd2_sw_refp
-XS2Ni        tni      vcmii    loi      hii      vdd      0        sd2_sw_sum
-XS3Ni        tni      sni      hii      loi      vdd      0        sd2_sw_sum
+XS2Ni        tni      vcmii    loi      hii      vdd      0        sd2_sw_sum2
+XS3Ni        tni      sni      hii      loi      vdd      0        sd2_sw_sum2
 XCS2Ni       tni      bni      cap_cmim w=7u l=7u m=6
 XCD2Ni       tni      dni      cap_cmim w=7u l=7u m=2
 XCI2Ni       sni      xni      cap_cmim w=7u l=7u m=12
@@ -111,7 +111,7 @@ RINNh        vin_sh   vinnh    100
 
 XBIASh       iotbh    iotah    vdd      0        sd2_bias
 XDIODEh      iotbh    iotbh    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA1's bias input
-XOTAh        snh      sph      oph      onh      vcmoh    iotah    hih      loh      loh      hih      vdd      0        sd2_ota
+XOTAh        snh      sph      oph      onh      vcmoh    iotah    hih      loh      loh      hih      vdd      0        sd2_ota2
 XCMPh        xph      xnh      hih      qh       qbh      vdd      0        sd2_comparator
 
 * loop opened at the OTA output pins (differential) and at cmg (common mode)
@@ -130,8 +130,8 @@ XS5Ph        bph      vcmoh    loh      hih      vdd      0        sd2_sw_sig
 XS6Ph        dph      vcmoh    hih      loh      vdd      0        sd2_sw_sig
 XS4PPh       dph      refph    hih      vdd      sd2_sw_refp
 XS4PNh       dph      refnh    loh      0        sd2_sw_refn
-XS2Ph        tph      vcmih    hih      loh      vdd      0        sd2_sw_sum
-XS3Ph        tph      sph      loh      hih      vdd      0        sd2_sw_sum
+XS2Ph        tph      vcmih    hih      loh      vdd      0        sd2_sw_sum2
+XS3Ph        tph      sph      loh      hih      vdd      0        sd2_sw_sum2
 XCS2Ph       tph      bph      cap_cmim w=7u l=7u m=6
 XCD2Ph       tph      dph      cap_cmim w=7u l=7u m=2
 XCI2Ph       sph      xph      cap_cmim w=7u l=7u m=12
@@ -148,8 +148,8 @@ XS5Nh        bnh      vcmoh    loh      hih      vdd      0        sd2_sw_sig
 XS6Nh        dnh      vcmoh    hih      loh      vdd      0        sd2_sw_sig
 XS4NNh       dnh      refnh    loh      0        sd2_sw_refn
 XS4NPh       dnh      refph    hih      vdd      sd2_sw_refp
-XS2Nh        tnh      vcmih    hih      loh      vdd      0        sd2_sw_sum
-XS3Nh        tnh      snh      loh      hih      vdd      0        sd2_sw_sum
+XS2Nh        tnh      vcmih    hih      loh      vdd      0        sd2_sw_sum2
+XS3Nh        tnh      snh      loh      hih      vdd      0        sd2_sw_sum2
 XCS2Nh       tnh      bnh      cap_cmim w=7u l=7u m=6
 XCD2Nh       tnh      dnh      cap_cmim w=7u l=7u m=2
 XCI2Nh       snh      xnh      cap_cmim w=7u l=7u m=12
@@ -186,7 +186,7 @@ VDPg         inpg     vcmig    dc 0 ac 0.5
 VDNg         inng     vcmig    dc 0 ac -0.5
 XBIASg       iotbg    iotag    vdd      0        sd2_bias
 XDIODEg      iotbg    iotbg    0        0        sg13_lv_nmos w=2u l=0.13u m=4
-XOTAg        inpg     inng     opg      ong      vcmog    iotag    log      hig      hig      log      vdd      0        sd2_ota
+XOTAg        inpg     inng     opg      ong      vcmog    iotag    log      hig      hig      log      vdd      0        sd2_ota2
 XCLPg        opg      vcmog    cap_cmim w=7u l=7u m=2
 XCLNg        ong      vcmog    cap_cmim w=7u l=7u m=2
 ECMg         cmfxg    0        vol='v(xotag.vbr) + (v(opg) + v(ong))/2 - v(vcmog)'
@@ -271,6 +271,7 @@ let cm_pm_deg = min(cm_pm_int_deg, cm_pm_hold_deg)
 let ugf_mhz = fu_int/1e6
 let ugf_hold_mhz = fu_hold/1e6
 print pm_deg cm_pm_deg ugf_mhz ugf_hold_mhz
+quit
 .endc
 
 .end

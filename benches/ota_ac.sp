@@ -293,6 +293,7 @@ let cm_pm_deg = min(cm_pm_int_deg, cm_pm_hold_deg)
 let ugf_mhz = fu_int/1e6
 let ugf_hold_mhz = fu_hold/1e6
 print pm_deg cm_pm_deg ugf_mhz ugf_hold_mhz
+quit
 .endc
 
 .end

@@ -51,6 +51,7 @@ print vn_1k_nv
 noise v(outp,outn) vin dec 40 500 107.8k
 let vn_band_uv = inoise_total*1e6
 print vn_band_uv
+quit
 .endc
 
 .end

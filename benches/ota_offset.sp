@@ -66,6 +66,7 @@ meas tran x0 find xd at=$&t0
 meas tran x1 find xd at=$&t1
 let offset_mv = (x1 - x0)/span*24/4*1e3
 print offset_mv
+quit
 .endc
 
 .end

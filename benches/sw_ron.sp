@@ -45,25 +45,43 @@ rrefn   refn_src  refn_a    100
 xrefn   refn_a    refn_b    on 0 sd2_sw_refn
 irefn   0         refn_b    {itest}
 
+* ----------------------------------------------------------------------------
+* Cs1, four units
+* ----------------------------------------------------------------------------
+
+vcs     cs_top    0         dc 0 ac 1
+xcs1    cs_top    0         cap_cmim w=7u l=7u
+xcs2    cs_top    0         cap_cmim w=7u l=7u
+xcs3    cs_top    0         cap_cmim w=7u l=7u
+xcs4    cs_top    0         cap_cmim w=7u l=7u
+
 .control
 let itest = 10e-6
 
+* Cs1 at the corner
+ac lin 1 1meg 1meg
+let cs1 = -imag(i(vcs))/(2*pi*1e6)
+let cs1_ff = cs1*1e15
+set cs1 = "$&cs1"
+echo "cs1_ff = $&cs1_ff"
+
 * DAC switches and S3 at vcmi
-* ron_s3s4 takes the weaker DAC switch; s3_strength is the stronger DAC
-* switch over S3, which sets the summing-node kick.
+* The time constant takes the weaker DAC switch and the 100 ohm reference
+* source; s3_strength is the stronger DAC switch over S3, which sets the
+* summing-node kick.
 op
 let r_refp = (v(refp_b) - v(refp_a)) / itest
 let r_refn = (v(refn_b) - v(refn_a)) / itest
 let r_s3   = (v(sum_b) - v(sum_a)) / itest
 let r_s4_weak   = (r_refp + r_refn + abs(r_refp - r_refn)) / 2
 let r_s4_strong = (r_refp + r_refn - abs(r_refp - r_refn)) / 2
-let r_s3s4      = r_s3 + r_s4_weak
 let s3_strength = r_s4_strong / r_s3
 echo "ron_refp_ohm = $&r_refp"
 echo "ron_refn_ohm = $&r_refn"
 echo "ron_s3_ohm = $&r_s3"
-echo "ron_s3s4_ohm = $&r_s3s4"
 echo "s3_strength = $&s3_strength"
+let r_path = r_s3 + r_s4_weak + 100
+set r_path = "$&r_path"
 
 * signal gate, 0.3 to 0.9 V
 dc vsig 0.3 0.9 0.005
@@ -76,6 +94,11 @@ dc vsum 0.65 0.85 0.005
 let r_sum = (v(sum_b) - v(sum_a)) / itest
 let r_sum_max = vecmax(r_sum)
 echo "ron_sum_ohm = $&r_sum_max"
+
+* switch time constant, S3 and the weaker DAC switch with the reference source
+let tau_ns = $r_path*$cs1*1e9
+echo "tau_s3s4_ns = $&tau_ns"
+quit
 .endc
 
 .end

@@ -29,10 +29,10 @@ XS4NP dacn refp dnb vdd sd2_sw_refp
 * Shared summing-side switches
 * ----------------------------------------------------------------------------
 
-XS2P tp vcmi phi1e phi1eb vdd vss sd2_sw_sum
-XS2N tn vcmi phi1e phi1eb vdd vss sd2_sw_sum
-XS3P tp sp phi2 phi2b vdd vss sd2_sw_sum
-XS3N tn sn phi2 phi2b vdd vss sd2_sw_sum
+XS2P tp vcmi phi1e phi1eb vdd vss sd2_sw_sum2
+XS2N tn vcmi phi1e phi1eb vdd vss sd2_sw_sum2
+XS3P tp sp phi2 phi2b vdd vss sd2_sw_sum2
+XS3N tn sn phi2 phi2b vdd vss sd2_sw_sum2
 
 * ----------------------------------------------------------------------------
 * Cs2 6 Cu, Cd2 2 Cu, Ci2 12 Cu per side
@@ -83,7 +83,7 @@ XCI2N_12 sn x2n cap_cmim w=7u l=7u
 * OTA2, half current
 * ----------------------------------------------------------------------------
 
-XOTA sn sp x2p x2n vcm iota phi1d phi1db phi2 phi2b vdd vss sd2_ota
+XOTA sn sp x2p x2n vcm iota phi1d phi1db phi2 phi2b vdd vss sd2_ota2
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -131,22 +131,15 @@ XM2NS_6   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
 * Cascodes
 * ----------------------------------------------------------------------------
 
-XM3PD_1   outp   vcp    3pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24  $ TAT 2/1, (W/L)eq 369, weak inversion for headroom
-XM3PS_1   3pm    vcp    foldp  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM3PD_2   outp   vcp    3pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24
-XM3PS_2   3pm    vcp    foldp  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM3ND_1   outn   vcp    3nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24  $ TAT 2/1, (W/L)eq 369, weak inversion for headroom
-XM3NS_1   3nm    vcp    foldn  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM3ND_2   outn   vcp    3nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=24
-XM3NS_2   3nm    vcp    foldn  vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM4PD_1   outp   vcn    4pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16  $ TAT 2/1, (W/L)eq 164
-XM4PS_1   4pm    vcn    casp   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
-XM4PD_2   outp   vcn    4pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16
-XM4PS_2   4pm    vcn    casp   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
-XM4ND_1   outn   vcn    4nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16  $ TAT 2/1, (W/L)eq 164
-XM4NS_1   4nm    vcn    casn   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
-XM4ND_2   outn   vcn    4nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=16
-XM4NS_2   4nm    vcn    casn   vss  sg13_lv_nmos w=2.0u l=0.13u m=8
+* One instance a half: a cascode's own mismatch barely moves the offset.
+XM3PD     outp   vcp    3pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=48  $ TAT 2/1, (W/L)eq 369, weak inversion for headroom
+XM3PS     3pm    vcp    foldp  vdd  sg13_lv_pmos w=3.0u l=0.13u m=24
+XM3ND     outn   vcp    3nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=48  $ TAT 2/1, (W/L)eq 369, weak inversion for headroom
+XM3NS     3nm    vcp    foldn  vdd  sg13_lv_pmos w=3.0u l=0.13u m=24
+XM4PD     outp   vcn    4pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=32  $ TAT 2/1, (W/L)eq 164
+XM4PS     4pm    vcn    casp   vss  sg13_lv_nmos w=2.0u l=0.13u m=16
+XM4ND     outn   vcn    4nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=32  $ TAT 2/1, (W/L)eq 164
+XM4NS     4nm    vcn    casn   vss  sg13_lv_nmos w=2.0u l=0.13u m=16
 
 * ----------------------------------------------------------------------------
 * Output sinks, gates on the CMFB node

@@ -1,11 +1,18 @@
 * ============================================================================
-* sd2_sw_sum.sp  summing-node switch, mainly PMOS
+* sd2_sw_sum.sp  first-integrator summing-node switch, four slices
 * ============================================================================
 
-* Fingers are kept at 5 um. The sg13_lv_pmos model loses most of its drive
-* above about 15 um per finger, so wide devices are split with ng.
+* Four repeated slices, because the kit draws one length shift per instance
+* and 1% of each slice's channel charge then lands on Cs1 or Ci1 as offset.
+* Fingers stay near 5 um; the sg13_lv_pmos model loses drive on wide fingers.
 
 .subckt sd2_sw_sum a b en enb vdd vss
-XMP a enb b vdd sg13_lv_pmos w=480u l=0.2u ng=96 $ 22 ohm at 0.75 V, ss_cold: S3 plus S4 125 ohm, S3 at least 3 times the S4 strength
-XMN a en  b vss sg13_lv_nmos w=240u l=0.2u ng=48 $ off at 1.08 V; tracks vdd like the refn switch, so the strength ratio holds at 1.32 V
+XMP1 a enb b vdd sg13_lv_pmos w=12u l=0.2u ng=3  $ 48 um in all: 222 ohm at 0.75 V, ss_cold
+XMP2 a enb b vdd sg13_lv_pmos w=12u l=0.2u ng=3
+XMP3 a enb b vdd sg13_lv_pmos w=12u l=0.2u ng=3
+XMP4 a enb b vdd sg13_lv_pmos w=12u l=0.2u ng=3
+XMN1 a en  b vss sg13_lv_nmos w=3u  l=0.2u ng=1  $ off at ss_cold; cancels part of the PMOS charge, about 25 fC net at tt
+XMN2 a en  b vss sg13_lv_nmos w=3u  l=0.2u ng=1
+XMN3 a en  b vss sg13_lv_nmos w=3u  l=0.2u ng=1
+XMN4 a en  b vss sg13_lv_nmos w=3u  l=0.2u ng=1
 .ends sd2_sw_sum

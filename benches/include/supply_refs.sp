@@ -4,11 +4,13 @@
 * The including deck sets tramp, vrefp and vrefn. Every source starts at
 * 0 V and ramps with the supply, so the run starts from the zero state.
 
-* The supply is a regulated rail with its decoupling, 20 mohm seen from the
-* IP. At 0.5 ohm the gate-charge spikes of the phase drivers moved vdd
-* enough that ngspice stopped at clock edges with a time step too small.
+* Regulated rail, 0.5 ohm, with 2 nF of decoupling and its ESR at the IP.
+* Without the decoupling, vdd was a node of femtosecond time constant that
+* the phase drivers' spikes hit at every edge, and ngspice stopped there.
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
-RSUP vsup vdd 0.02
+RSUP vsup vdd 0.5
+CDEC vdd vdec 2n
+RESR vdec 0 0.05
 VSS vss 0 0
 
 VREFP refp_s 0 pwl(0 0 {tramp} {vrefp})
