@@ -39,12 +39,12 @@ RRST rst_s rst_n 50
 * ----------------------------------------------------------------------------
 
 XDUT vinp vinn refp refn vcm vcmi clk rst_n bs vdd vss sd2_modulator
-XLOAD bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
+XLOAD bs_q clk bs rst_n vdd vss sg13g2_dfrbpq_1
 
-.tran 1n {tstop} uic
-* A relative tolerance of 1e-3 keeps the run to about a third of the CPU
-* time at 1e-4, and the figure is a count of bits.
-.options reltol=1e-3
+.tran 1n {tstop} 0 2n uic
+* Tolerances from a measured comparison of CPU time, x1, x2 and the bits
+* (doc/attempts/mod_dc_cpu.rst). The figure is a count of bits.
+.options reltol=1e-3 method=trap
 .meas tran isup avg i(VSUP) from={tstart} to={tend}
 .meas tran power_mw param='-isup*vdd*1e3'
 

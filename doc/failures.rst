@@ -121,14 +121,53 @@ the fix that is now in the design or bench.
   every edge. With 20 mohm, which stands for a regulated rail with its
   decoupling, a 1.6 us run passed the edge that had failed before.
 
-5.5 Run time of the whole modulator
-  About 95% of the time points fall in the 6 ns after each clock edge, where
-  the phases switch and the OTAs slew. At a relative tolerance of 1e-4 a run
-  took about 145 CPU seconds per simulated microsecond, so mod_dc uses 1e-3.
-  A run still takes several times the 6 CPU minutes of the budget; this is
-  open.
+  This did not hold. With 20 mohm and no capacitance the node was as stiff
+  as before, and later runs stopped at other edges. The bench supply is now
+  0.5 ohm with 2 nF straight on vdd. A 50 mohm ESR in series with that
+  capacitor left vdd stiff again, and a run stopped at 3.37 us.
 
-5.6 ngspice repeats a failed batch analysis
-  After a transient stopped on a time step error inside a .control block,
-  ngspice in batch mode ran the analysis a second time, which doubled the
-  CPU time of every failed run.
+5.5 Run time of the whole modulator
+  About 80% of the time points fall in the 6 ns after each clock edge, where
+  the phases switch and the OTAs slew. A run took several times the CPU
+  budget while sd2_clkgen held 390 instances for 480 um summing-node
+  switches. The switches are now sized to the time-constant and charge
+  limits, the phase generator has 122 instances and OTA2 has no slices.
+  The step control was then chosen from measured runs
+  (doc/attempts/mod_dc_cpu.rst): trapezoidal integration, a 2 ns maximum
+  step and a relative tolerance of 1e-3.
+
+5.6 Every transient bench simulated twice
+  Under ``ngspice -b``, a deck with a .tran line and a .control block that
+  calls run simulates once for run and once more for the batch analysis.
+  Every .control block now ends with quit.
+
+5.7 Larger steps stopped the whole-modulator run
+  A 4 ns maximum step stopped at 1.2 us, and gear with trtol 20 stopped all
+  nine corner and input runs between 0.66 and 4.9 us with a time step too
+  small on vdd. A higher iteration limit or gmin did not move the stop.
+  Trapezoidal integration with the default truncation tolerance ran to the
+  end in the same time.
+
+5.8 False operating point of ota2_ac at ss_cold
+  With the smaller DAC switches, gmin and source stepping failed at
+  ss_cold for the old OTA2 sizing, and the bench went on from a wrong point
+  with 31 to 41 dB of gain and no error. The unsliced sd2_ota2 converges by
+  gmin stepping. Any "stepping failed" in a run log must be read as a
+  failed bench.
+
+6 Switch budget
+===============
+
+6.1 Summing-node switches of 480 um
+  The first switch budget (S3 with S4 under 150 ohm) gave 480 um PMOS
+  summing-node switches with about half a picocoulomb of channel charge
+  each. The kit's 2 nm length draw per instance turned that into 20 mV of
+  offset sigma. The switches now meet a 0.4 ns time constant at ss_cold and
+  put 24 fC on a held summing node at tt, in four slices.
+
+6.2 S3 strength at tt with a short refn switch
+  An S4 to refn at L = 0.3 um loses more drive from tt to ss_cold than S3,
+  whose PMOS gate-source voltage does not depend on vdd. Sized for the time
+  constant at ss_cold, it left S3 only 2.7 times stronger at tt. At
+  L = 1 um its resistance moves 1.27 times from tt to ss_cold instead of
+  1.45, which keeps S3 3.5 times stronger at tt.

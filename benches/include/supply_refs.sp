@@ -4,13 +4,12 @@
 * The including deck sets tramp, vrefp and vrefn. Every source starts at
 * 0 V and ramps with the supply, so the run starts from the zero state.
 
-* Regulated rail, 0.5 ohm, with 2 nF of decoupling and its ESR at the IP.
-* Without the decoupling, vdd was a node of femtosecond time constant that
-* the phase drivers' spikes hit at every edge, and ngspice stopped there.
+* Regulated rail, 0.5 ohm, with 2 nF of board and package decoupling on vdd.
+* Without the capacitor, vdd was a node of femtosecond time constant that
+* the phase drivers' spikes hit at every edge.
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 RSUP vsup vdd 0.5
-CDEC vdd vdec 2n
-RESR vdec 0 0.05
+CDEC vdd 0 2n
 VSS vss 0 0
 
 VREFP refp_s 0 pwl(0 0 {tramp} {vrefp})
