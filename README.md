@@ -19,28 +19,28 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/6
 
 ## 2 Results
 
-Every figure below comes from the schematic; nothing is drawn or extracted yet, and the model is not written. The run "CI" is `signoff run signoff/sd2.toml` on a clean clone (2026-12-23, 8 cores). Rows that are not met, or not measured, stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic; nothing is drawn or extracted yet, and the model is not written. The runs are `signoff sim signoff/sd2.toml BENCH` of the committed circuits (2026-12-23), named by bench; the whole `signoff run` is made by CI. Rows that are not met, or not measured, stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | not measured | | | schematic | CI | open: mod_dc exceeds the 30-minute bench time-out |
-| dc_mean, mean error at every corner | 0.015 max | not measured | not measured | not measured | schematic | CI | open, as above |
-| power | 1.5 mW max | not measured | | | schematic | CI | open, as above |
-| ota_gain, OTA1 DC gain | 50 dB min | 53.8 dB | 55.0 dB | 51.9 dB | schematic | CI | met on the schematic |
-| ota_pm, OTA1 phase margin, lower state | 60 deg min | 78.3 deg | 82.4 deg | 77.1 deg | schematic | CI | met on the schematic |
-| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 97.8 deg | 97.2 deg | 98.6 deg | schematic | CI | met on the schematic |
-| settling, 0.4 V step to 0.1% | 30 ns max | 15.2 ns | 18.4 ns | 12.8 ns | schematic | CI | met on the schematic |
-| ota_offset, sigma of 30 samples | 3 mV max | 20.0 mV | | | schematic | CI | open |
-| ota2_pm, OTA2 phase margin, lower state | 60 deg min | 68.9 deg | 68.1 deg | 69.0 deg | schematic | CI | met on the schematic |
-| ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 102.1 deg | 101.0 deg | 103.1 deg | schematic | CI | met on the schematic |
-| bias_startup, from the start of the ramp | 2 us max | 0.92 us | 1.06 us | 0.91 us | schematic | CI | met on the schematic |
+| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0, 0.00096 | | | schematic | mod_dc | met |
+| dc_mean, mean error at every corner | 0.015 max | as above | 0.00048, 0, 0.00096 | stopped, 0.00048, stopped | schematic | mod_dc | open: two ff_hot runs stop with a time step too small on vdd |
+| power | 1.5 mW max | 0.810 mW | | | schematic | mod_dc | met |
+| ota_gain, OTA1 DC gain | 50 dB min | 53.8 dB | 55.0 dB | | schematic | ota_ac | met where run |
+| ota_pm, OTA1 phase margin, lower state | 60 deg min | 75.3 deg | 75.5 deg | | schematic | ota_ac | met where run |
+| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 102.9 deg | 104.5 deg | | schematic | ota_ac | met where run |
+| settling, 0.4 V step to 0.1% | 30 ns max | 6.7 ns | 8.2 ns | | schematic | int1_step | met where run |
+| ota_offset, sigma of 30 samples | 3 mV max | 5.71 mV | | | schematic | ota_offset | open |
+| ota2_pm, OTA2 phase margin, lower state | 60 deg min | 71.0 deg | 71.0 deg | 70.7 deg | schematic | ota2_ac | met |
+| ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 91.2 deg | 91.6 deg | 91.7 deg | schematic | ota2_ac | met |
+| bias_startup | 2 us max | | | | schematic | CI | not rerun by hand |
 | sndr, peak SNDR | 66 dB min | | | | model | | open: model not built |
 | model_agreement | 0.01 max | | | | model | | open: model not built |
 | logic rows (bench, reset, slack, route) | | | | | logic | | open: logic not written |
 
-The full-scale opposite-bit step settles in 15.4 ns (tt), 18.6 ns (ss_cold) and 12.9 ns (ff_hot) in the same CI run. The rows of the design review are in `doc/design_review.rst`; their figures over the three corners are a2 = 0.493 to 0.500 and b2 = 0.166 (int2_coef, CI), 104 ohm for S3 in series with S4 (125 ohm at ss_cold, sw_ron, CI), non-overlap gaps of 1.21 to 2.25 ns over the three corners (clk_phases, CI) and no wrong comparator decision at any corner (cmp_decide, CI). OTA1's input noise at 1 kHz is 370 to 379 nV/rtHz over the corners, an estimate from .noise because ngspice has no periodic noise analysis (ota_noise, CI); the budget of 330 nV/rtHz is not met.
+The project's switch rows hold at every corner: the time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.29, 0.37 and 0.23 ns (0.4 max, sw_ron), S3 is 3.47, 3.55 and 4.95 times stronger than S4 (3 min), and S3 puts 24.3 fC on a held summing node at tt (30 fC max, sw_charge; 21.0 and 26.8 fC at ss_cold and ff_hot). The phase generator holds gaps of 1.07 to 2.01 ns and a lead of 0.48 to 0.88 ns over the three corners (clk_phases), and the second integrator gives a2 = 0.497 to 0.498 and b2 = 0.166 (int2_coef).
 
-Run time (DR-11): a whole-modulator run did not finish inside signoff's 30-minute bench time-out in the CI run, with nine runs sharing eight cores. Runs by hand at tt took about 145 CPU seconds per simulated microsecond at a relative tolerance of 1e-4 and about 44 at 1e-3 over the first 2.5 us, so one 16 us run takes well over the 6 CPU-minute budget. The CI run took 81 minutes of wall time and 547 CPU minutes on 8 cores, against the 30-minute aim. It ended SIGNOFF FAIL only because the three time-outs of mod_dc were not yet on the list of open items; they are listed now.
+Run time (DR-11, R-2): the modulator holds 418 MOS instances and the bench's load flop 32 more (762 and 34 before). One mod_dc run at tt took about 5 CPU minutes with trapezoidal integration, a 2 ns maximum step and a relative tolerance of 1e-3: nine runs over the corners took 40.5 CPU minutes in all, two of them stopping early, with other simulations sharing the cores (doc/attempts/mod_dc_cpu.rst). The 30 ota_offset samples took 86.5 CPU minutes. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Set-up and use
 
