@@ -43,8 +43,8 @@ ff_hot unless the row says otherwise.
    * - DR-4
      - Settling counted with typical unity-gain frequency at ss_cold
      - blocks settling
-     - OTA sized at ss_cold with wcs passives; S3 plus S4 under 150 ohm
-     - int1_step (row settling), sw_ron (row dac_switch_path)
+     - OTA sized at ss_cold with wcs passives; switch time constant (R_S3 + R_S4)·Cs1 under 0.4 ns with the reference source
+     - int1_step (row settling), sw_ron (row switch_tau), sw_charge (row s3_charge)
    * - DR-5
      - OTA2 margin below 60 deg in its hold phase
      - blocks ota2_pm
