@@ -26,21 +26,21 @@ Every figure below comes from the schematic; nothing is drawn or extracted yet, 
 | dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0, 0.00096 | | | schematic | mod_dc | met |
 | dc_mean, mean error at every corner | 0.015 max | as above | 0.00048, 0, 0.00096 | stopped, 0.00048, stopped | schematic | mod_dc | open: two ff_hot runs stop with a time step too small on vdd |
 | power | 1.5 mW max | 0.810 mW | | | schematic | mod_dc | met |
-| ota_gain, OTA1 DC gain | 50 dB min | 53.8 dB | 55.0 dB | | schematic | ota_ac | met where run |
-| ota_pm, OTA1 phase margin, lower state | 60 deg min | 75.3 deg | 75.5 deg | | schematic | ota_ac | met where run |
-| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 102.9 deg | 104.5 deg | | schematic | ota_ac | met where run |
-| settling, 0.4 V step to 0.1% | 30 ns max | 6.7 ns | 8.2 ns | | schematic | int1_step | met where run |
+| ota_gain, OTA1 DC gain | 50 dB min | 53.8 dB | 55.0 dB | 51.9 dB | schematic | ota_ac | met |
+| ota_pm, OTA1 phase margin, lower state | 60 deg min | 75.3 deg | 75.5 deg | 74.2 deg | schematic | ota_ac | met |
+| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 102.9 deg | 104.5 deg | 103.3 deg | schematic | ota_ac | met |
+| settling, 0.4 V step to 0.1% | 30 ns max | 6.7 ns | 8.2 ns | 4.2 ns | schematic | int1_step | met |
 | ota_offset, sigma of 30 samples | 3 mV max | 5.71 mV | | | schematic | ota_offset | open |
 | ota2_pm, OTA2 phase margin, lower state | 60 deg min | 71.0 deg | 71.0 deg | 70.7 deg | schematic | ota2_ac | met |
 | ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 91.2 deg | 91.6 deg | 91.7 deg | schematic | ota2_ac | met |
-| bias_startup | 2 us max | | | | schematic | CI | not rerun by hand |
+| bias_startup | 2 us max | 0.92 us | 1.06 us | 0.91 us | schematic | bias_start | met |
 | sndr, peak SNDR | 66 dB min | | | | model | | open: model not built |
 | model_agreement | 0.01 max | | | | model | | open: model not built |
 | logic rows (bench, reset, slack, route) | | | | | logic | | open: logic not written |
 
 The project's switch rows hold at every corner: the time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.29, 0.37 and 0.23 ns (0.4 max, sw_ron), S3 is 3.47, 3.55 and 4.95 times stronger than S4 (3 min), and S3 puts 24.3 fC on a held summing node at tt (30 fC max, sw_charge; 21.0 and 26.8 fC at ss_cold and ff_hot). The phase generator holds gaps of 1.07 to 2.01 ns and a lead of 0.48 to 0.88 ns over the three corners (clk_phases), and the second integrator gives a2 = 0.497 to 0.498 and b2 = 0.166 (int2_coef).
 
-Run time (DR-11, R-2): the modulator holds 418 MOS instances and the bench's load flop 32 more (762 and 34 before). One mod_dc run at tt took about 5 CPU minutes with trapezoidal integration, a 2 ns maximum step and a relative tolerance of 1e-3: nine runs over the corners took 40.5 CPU minutes in all, two of them stopping early, with other simulations sharing the cores (doc/attempts/mod_dc_cpu.rst). The 30 ota_offset samples took 86.5 CPU minutes. The whole CI run has not been timed since these changes; the last timed one (first landing, 8 cores) took 81 minutes of wall time and 547 CPU minutes, and CI time stays open in `signoff/pending`. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 418 MOS instances and the bench's load flop 32 more (762 and 34 before). One mod_dc run at tt and dcin = 0 took 346 CPU s (5.8 CPU minutes, 5:46 of wall time) with trapezoidal integration, a 2 ns maximum step and a relative tolerance of 1e-3, measured with `time` around `signoff sim signoff/sd2.toml mod_dc --corner tt --at dcin=0 -j 1` on an idle 8-core machine with three short benches beside it (doc/attempts/mod_dc_cpu.rst). That is under the 6-minute bound of a run but above the 5-minute aim, which stays open in `signoff/pending`. An ota_offset sample took 3.4 CPU minutes (two samples, 407 CPU s). The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-23) took 23 minutes of wall time and 155 CPU minutes (9,316 CPU s) and ended SIGNOFF OPEN; one or two other simulations shared the cores for part of it. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Set-up and use
 
