@@ -40,7 +40,7 @@ Every figure below comes from the schematic; nothing is drawn or extracted yet, 
 
 The project's switch rows hold at every corner: the time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.29, 0.37 and 0.23 ns (0.4 max, sw_ron), S3 is 3.47, 3.55 and 4.95 times stronger than S4 (3 min), and S3 puts 24.3 fC on a held summing node at tt (30 fC max, sw_charge; 21.0 and 26.8 fC at ss_cold and ff_hot). The phase generator holds gaps of 1.07 to 2.01 ns and a lead of 0.48 to 0.88 ns over the three corners (clk_phases), and the second integrator gives a2 = 0.497 to 0.498 and b2 = 0.166 (int2_coef).
 
-Run time (DR-11, R-2): the modulator holds 418 MOS instances and the bench's load flop 32 more (762 and 34 before). One mod_dc run at tt and dcin = 0 took 346 CPU s (5.8 CPU minutes, 5:46 of wall time) with trapezoidal integration, a 2 ns maximum step and a relative tolerance of 1e-3, measured with `time` around `signoff sim signoff/sd2.toml mod_dc --corner tt --at dcin=0 -j 1` on an idle 8-core machine with three short benches beside it (doc/attempts/mod_dc_cpu.rst). That is under the 6-minute bound of a run but above the 5-minute aim, which stays open in `signoff/pending`. An ota_offset sample took 3.4 CPU minutes (two samples, 407 CPU s). The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-23) took 23 minutes of wall time and 155 CPU minutes (9,316 CPU s) and ended SIGNOFF OPEN; one or two other simulations shared the cores for part of it. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 418 MOS instances and the bench's load flop 32 more (762 and 34 before). One mod_dc run at tt and dcin = 0 took 346 CPU s (5.8 CPU minutes, 5:46 of wall time) with trapezoidal integration, a 2 ns maximum step and a relative tolerance of 1e-3, measured with `time` around `signoff sim signoff/sd2.toml mod_dc --corner tt --at dcin=0 -j 1` on an idle 8-core machine with three short benches beside it (doc/attempts/mod_dc_cpu.rst). That is under the 6-minute bound of a run but above the 5-minute aim, which stays open in `signoff/pending`. An ota_offset sample took 3.4 CPU minutes (two samples, 407 CPU s). The whole CI run (`.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-23) took 23 minutes of wall time and 155 CPU minutes (9,316 CPU s) and ended SIGNOFF OPEN; other simulations at low priority shared the cores for part of it. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Set-up and use
 
