@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/sd2.toml
 CORES  ?= $(shell nproc)
 
-.PHONY: deps run test pytest signoff pending clean
+.PHONY: deps run test pytest signoff pending dcsweep crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,18 @@ signoff: pending
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design runs outside CI, each writing its table to doc/
+# ----------------------------------------------------------------------------
+
+# mod_dc at nine DC inputs across +-0.8 of full scale at every corner
+dcsweep: deps
+	$(PYTHON) -m sd2.runs dcsweep --build build -j $(CORES)
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: deps
+	$(PYTHON) -m sd2.runs crossings --build build -j $(CORES)
 
 clean:
 	rm -rf build

@@ -42,11 +42,18 @@ XDUT vinp vinn refp refn vcm vcmi clk rst_n bs vdd vss sd2_modulator
 XLOAD bs_q clk bs rst_n vdd vss sg13g2_dfrbpq_1
 
 .tran 1n {tstop} 0 2n uic
-* Tolerances from a measured comparison of CPU time, x1, x2 and the bits
-* (doc/attempts/mod_dc_cpu.rst). The figure is a count of bits.
-.options reltol=1e-3 method=trap
+* Step control from measured runs (doc/attempts/mod_dc_cpu.rst). Gear, because
+* trapezoidal runs stopped at the phase generator's delay line at every corner
+* (doc/failures.rst, 5.9). The figure is a count of bits.
+.options reltol=1e-3 method=gear
 .meas tran isup avg i(VSUP) from={tstart} to={tend}
 .meas tran power_mw param='-isup*vdd*1e3'
+* x1's swing, differential and on each side, at the window start and over it
+.meas tran x1_start find par('v(xdut.x1p) - v(xdut.x1n)') at={tstart}
+.meas tran x1_max max par('v(xdut.x1p) - v(xdut.x1n)') from={tstart} to={tend}
+.meas tran x1_min min par('v(xdut.x1p) - v(xdut.x1n)') from={tstart} to={tend}
+.meas tran x1p_hi max v(xdut.x1p) from={tstart} to={tend}
+.meas tran x1p_lo min v(xdut.x1p) from={tstart} to={tend}
 
 .control
 set wr_singlescale

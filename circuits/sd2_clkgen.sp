@@ -20,9 +20,9 @@ XCLKINV   clock_n   clk                   vdd vss sg13g2_inv_1    $ flop and pha
 * half of clk ends. idle also waits for dp and dn, so no S4 is still on when
 * S1 or S2 closes.
 XIDLE     idle      phi1d phi2d dp dn     vdd vss sg13g2_nor4_1
-XGAP1     gap1      idle                  vdd vss sg13g2_dlygate4sd3_1  $ gaps 1.07 ns at ff_hot, 2.01 ns at ss_cold
+XGAP1     gap1      idle                  vdd vss sg13g2_dlygate4sd3_1  $ gaps 1.10 ns at ff_hot, 2.17 ns at ss_cold
 XGAP2     gap2      gap1                  vdd vss sg13g2_dlygate4sd3_1
-XGAP3     ready     gap2                  vdd vss sg13g2_dlygate4sd2_1  $ trim, two cells gave 0.95 ns at ff_hot
+XGAP3     ready     gap2                  vdd vss sg13g2_dlygate4sd1_1  $ trim; sd2 here stopped whole-modulator runs (doc/failures.rst, 5.9)
 
 XSTART1   start1_n  ready hold1 clk       vdd vss sg13g2_o21ai_1
 XSTART2   start2_n  ready hold2 clock_n   vdd vss sg13g2_o21ai_1
@@ -41,7 +41,7 @@ XPHI1EB   phi1eb    hold1                 vdd vss sg13g2_inv_16   $ 4 S2 PMOS ga
 * ----------------------------------------------------------------------------
 
 * The delayed phase follows the phi1e line itself, so S2 always opens first.
-XLEAD1    lead1     phi1e                 vdd vss sg13g2_dlygate4sd3_1  $ lead 0.48 ns at ff_hot
+XLEAD1    lead1     phi1e                 vdd vss sg13g2_dlygate4sd3_1  $ lead 0.50 ns at ff_hot
 XLATE1    late1_n   lead1                 vdd vss sg13g2_inv_1
 XPHI1D    phi1d     late1_n               vdd vss sg13g2_inv_4    $ 6 signal-gate NMOS and CMFB, 135 fF
 XPHI1DB   phi1db    lead1                 vdd vss sg13g2_inv_4    $ 6 signal-gate PMOS and CMFB, 180 fF
@@ -74,5 +74,26 @@ XDN       dn        dnb                   vdd vss sg13g2_inv_8    $ 2 long refn 
 * ----------------------------------------------------------------------------
 
 XFLOP     bs        clock_n q rst_n       vdd vss sg13g2_dfrbpq_1  $ samples q on the falling clk edge, drives bs directly
+
+* ----------------------------------------------------------------------------
+* Wire loads of the internal nets
+* ----------------------------------------------------------------------------
+
+* A few microns of metal and the pins between neighbouring cells. Without
+* them these nets held only transistor charge, and a delay cell's output
+* could jump a whole swing in one time step of the simulator, after which no
+* step converged (doc/failures.rst, 5.9).
+XWIDLE    idle      vss  cparasitic c=3f
+XWGAP1    gap1      vss  cparasitic c=3f
+XWGAP2    gap2      vss  cparasitic c=3f
+XWREADY   ready     vss  cparasitic c=3f
+XWST1     start1_n  vss  cparasitic c=3f
+XWST2     start2_n  vss  cparasitic c=3f
+XWHOLD1   hold1     vss  cparasitic c=3f
+XWHOLD2   hold2     vss  cparasitic c=3f
+XWLEAD1   lead1     vss  cparasitic c=3f
+XWLATE1   late1_n   vss  cparasitic c=3f
+XWQN      q_n       vss  cparasitic c=3f
+XWCLKN    clock_n   vss  cparasitic c=3f
 
 .ends sd2_clkgen

@@ -29,68 +29,69 @@ XRB_3     vbpr2  vbpr3  vss  rppd w=1u l=3.0u b=0
 XRB_4     vbpr3  vbpr4  vss  rppd w=1u l=3.0u b=0
 XRB_5     vbpr4  vbpr5  vss  rppd w=1u l=3.0u b=0
 XRB_6     vbpr5  vbpr   vss  rppd w=1u l=3.0u b=0
-XMB2D     vbp    vbp    b2m    vdd  sg13_lv_pmos w=3.0u l=0.13u m=4  $ TAT 4/1, one folding slice unit
-XMB2S     b2m    vbp    vbpr   vdd  sg13_lv_pmos w=3.0u l=0.13u m=1
+XMB2D     vbp    vbp    b2m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=8  $ TAT 8/6 of 2 um, a third of one folding slice, with 18 times its resistor
+XMB2S     b2m    vbp    vbpr   vdd  sg13_lv_pmos w=2.0u l=0.13u m=6
 
 * PMOS cascode bias
-XMB4D     vcp    vcp    b4m    vdd  sg13_lv_pmos w=0.25u l=0.13u m=2  $ narrow diode, leaves about 0.2 V on the folding source
-XMB4S     b4m    vcp    vdd    vdd  sg13_lv_pmos w=0.25u l=0.13u m=1
+XRC       vdd    vcpr   vss  rppd w=0.5u l=54u b=0  $ about 28 kohm, 0.28 V at 10 uA: the folding source keeps 0.17 to 0.26 V over the corners
+XMB4D     vcp    vcp    b4m    vdd  sg13_lv_pmos w=3.0u l=0.13u m=4  $ TAT 4/3, the cascode's current density, so its Vsg tracks XM3's
+XMB4S     b4m    vcp    vcpr   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
 
 * NMOS cascode bias
-XMB5D     vcn    vbp    b5m    vdd  sg13_lv_pmos w=1.5u l=0.13u m=4  $ 10 uA from the folding replica gate
-XMB5S     b5m    vbp    vdd    vdd  sg13_lv_pmos w=1.5u l=0.13u m=1
+XMB5D     vcn    vbp    b5m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=4  $ 10 uA from the folding replica gate
+XMB5S     b5m    vbp    vdd    vdd  sg13_lv_pmos w=2.0u l=0.13u m=2
 XMB6D     vcn    vcn    b6m    vss  sg13_lv_nmos w=0.3u l=0.13u m=2  $ narrow diode, sets the sink Vds with XRN
 XMB6S     b6m    vcn    vcnr   vss  sg13_lv_nmos w=0.3u l=0.13u m=1
 XRN       vcnr   vss    vss  rppd w=0.5u l=17u b=0  $ about 8.8 kohm; the I R drop tracks the constant-gm bias
 
 * CMFB reference, 1/10 of one sink with its resistor
-XMB7D     vbr    vbp    b7m    vdd  sg13_lv_pmos w=1.5u l=0.13u m=4  $ 10 uA
-XMB7S     b7m    vbp    vdd    vdd  sg13_lv_pmos w=1.5u l=0.13u m=1
-XMB8D     vbr    vbr    b8m    vss  sg13_lv_nmos w=1.0u l=0.13u m=4  $ one sink slice
-XMB8S     b8m    vbr    vbrr   vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XRR_1     vbrr   vbrr1  vss  rppd w=1u l=2.0u b=0  $ five units in series, 10 times the sink resistor
-XRR_2     vbrr1  vbrr2  vss  rppd w=1u l=2.0u b=0
-XRR_3     vbrr2  vbrr3  vss  rppd w=1u l=2.0u b=0
-XRR_4     vbrr3  vbrr4  vss  rppd w=1u l=2.0u b=0
-XRR_5     vbrr4  vss    vss  rppd w=1u l=2.0u b=0
+XMB7D     vbr    vbp    b7m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=4  $ 10 uA
+XMB7S     b7m    vbp    vdd    vdd  sg13_lv_pmos w=2.0u l=0.13u m=2
+XMB8D     vbr    vbr    b8m    vss  sg13_lv_nmos w=2.0u l=0.13u m=4  $ one sink slice
+XMB8S     b8m    vbr    vbrr   vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XRR_1     vbrr   vbrr1  vss  rppd w=1u l=4.0u b=0  $ five units in series, 10 times the sink resistor
+XRR_2     vbrr1  vbrr2  vss  rppd w=1u l=4.0u b=0
+XRR_3     vbrr2  vbrr3  vss  rppd w=1u l=4.0u b=0
+XRR_4     vbrr3  vbrr4  vss  rppd w=1u l=4.0u b=0
+XRR_5     vbrr4  vss    vss  rppd w=1u l=4.0u b=0
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
 
 * inp drives the folding node of outn, so outp rises with inp
-XM1PD_1   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3  $ 8 slices of TAT 3/1, (W/L)eq 185, gm/ID 19 at 80 uA
-XM1PS_1   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_2   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_2   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_3   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_3   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_4   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_4   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_5   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_5   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_6   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_6   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_7   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_7   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1PD_8   foldn  inp    1pm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1PS_8   1pm    inp    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_1   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3  $ 8 slices of TAT 3/1, (W/L)eq 185, gm/ID 19 at 80 uA
-XM1NS_1   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_2   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_2   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_3   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_3   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_4   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_4   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_5   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_5   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_6   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_6   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_7   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_7   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
-XM1ND_8   foldp  inn    1nm    vss  sg13_lv_nmos w=4.0u l=0.13u m=3
-XM1NS_8   1nm    inn    tail   vss  sg13_lv_nmos w=4.0u l=0.13u m=1
+XM1PD_1   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3  $ 8 slices of TAT 3/2, (W/L)eq 591, gm/ID 24 to 27 at 80 uA; NS = 2 puts the mismatch weight on twice the MS area
+XM1PS_1   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_2   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_2   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_3   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_3   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_4   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_4   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_5   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_5   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_6   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_6   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_7   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_7   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1PD_8   foldn  inp    1pm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1PS_8   1pm    inp    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_1   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3  $ 8 slices of TAT 3/2, (W/L)eq 591, gm/ID 24 to 27 at 80 uA
+XM1NS_1   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_2   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_2   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_3   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_3   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_4   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_4   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_5   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_5   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_6   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_6   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_7   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_7   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
+XM1ND_8   foldp  inn    1nm    vss  sg13_lv_nmos w=8.0u l=0.13u m=3
+XM1NS_8   1nm    inn    tail   vss  sg13_lv_nmos w=8.0u l=0.13u m=2
 
 * ----------------------------------------------------------------------------
 * Folding sources, degenerated
@@ -102,30 +103,30 @@ XR2P_3    vdd    degp   vss  rppd w=1u l=3.0u b=0
 XR2N_1    vdd    degn   vss  rppd w=1u l=3.0u b=0  $ three units in parallel, about 280 ohm, divides the source gm and its noise by 1.7
 XR2N_2    vdd    degn   vss  rppd w=1u l=3.0u b=0
 XR2N_3    vdd    degn   vss  rppd w=1u l=3.0u b=0
-XM2PD_1   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12  $ 6 slices of TAT 4/1, (W/L)eq 332, 180 uA
-XM2PS_1   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2PD_2   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2PS_2   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2PD_3   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2PS_3   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2PD_4   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2PS_4   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2PD_5   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2PS_5   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2PD_6   foldp  vbp    2pm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2PS_6   2pm    vbp    degp   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2ND_1   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12  $ 6 slices of TAT 4/1, (W/L)eq 332, 180 uA
-XM2NS_1   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2ND_2   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2NS_2   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2ND_3   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2NS_3   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2ND_4   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2NS_4   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2ND_5   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2NS_5   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
-XM2ND_6   foldn  vbp    2nm    vdd  sg13_lv_pmos w=3.0u l=0.13u m=12
-XM2NS_6   2nm    vbp    degn   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+XM2PD_1   foldp  vbp    2pm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8  $ 6 slices of TAT 8/6, (W/L)eq 950, 180 uA; NS close to ND halves the threshold weight on MS
+XM2PS_1   2pm    vbp    degp   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2PD_2   foldp  vbp    2pm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2PS_2   2pm    vbp    degp   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2PD_3   foldp  vbp    2pm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2PS_3   2pm    vbp    degp   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2PD_4   foldp  vbp    2pm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2PS_4   2pm    vbp    degp   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2PD_5   foldp  vbp    2pm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2PS_5   2pm    vbp    degp   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2PD_6   foldp  vbp    2pm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2PS_6   2pm    vbp    degp   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2ND_1   foldn  vbp    2nm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8  $ 6 slices of TAT 8/6, (W/L)eq 950, 180 uA
+XM2NS_1   2nm    vbp    degn   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2ND_2   foldn  vbp    2nm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2NS_2   2nm    vbp    degn   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2ND_3   foldn  vbp    2nm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2NS_3   2nm    vbp    degn   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2ND_4   foldn  vbp    2nm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2NS_4   2nm    vbp    degn   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2ND_5   foldn  vbp    2nm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2NS_5   2nm    vbp    degn   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
+XM2ND_6   foldn  vbp    2nm    vdd  sg13_lv_pmos w=6.0u l=0.13u m=8
+XM2NS_6   2nm    vbp    degn   vdd  sg13_lv_pmos w=6.0u l=0.13u m=6
 
 * ----------------------------------------------------------------------------
 * Cascodes
@@ -145,50 +146,48 @@ XM4NS     4nm    vcn    casn   vss  sg13_lv_nmos w=2.0u l=0.13u m=16
 * Output sinks, gates on the CMFB node
 * ----------------------------------------------------------------------------
 
-XM5PD_1   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4  $ 10 slices of TAT 4/1, (W/L)eq 61.5, 100 uA
-XM5PS_1   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_2   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_2   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_3   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_3   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_4   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_4   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_5   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_5   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_6   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_6   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_7   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_7   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_8   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_8   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_9   casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_9   5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5PD_10  casp   cmg    5pm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5PS_10  5pm    cmg    sinkp  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_1   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4  $ 10 slices of TAT 4/1, (W/L)eq 61.5, 100 uA
-XM5NS_1   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_2   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_2   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_3   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_3   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_4   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_4   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_5   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_5   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_6   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_6   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_7   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_7   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_8   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_8   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_9   casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_9   5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XM5ND_10  casn   cmg    5nm    vss  sg13_lv_nmos w=1.0u l=0.13u m=4
-XM5NS_10  5nm    cmg    sinkn  vss  sg13_lv_nmos w=1.0u l=0.13u m=1
-XR5P_1    sinkp  vss    vss  rppd w=1u l=2.0u b=0  $ two units in parallel, about 290 ohm
-XR5P_2    sinkp  vss    vss  rppd w=1u l=2.0u b=0
-XR5N_1    sinkn  vss    vss  rppd w=1u l=2.0u b=0  $ two units in parallel, about 290 ohm
-XR5N_2    sinkn  vss    vss  rppd w=1u l=2.0u b=0
+XM5PD_1   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4  $ 10 slices of TAT 4/2, (W/L)eq 205, 100 uA
+XM5PS_1   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_2   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_2   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_3   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_3   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_4   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_4   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_5   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_5   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_6   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_6   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_7   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_7   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_8   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_8   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_9   casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_9   5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5PD_10  casp   cmg    5pm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5PS_10  5pm    cmg    sinkp  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_1   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4  $ 10 slices of TAT 4/2, (W/L)eq 205, 100 uA
+XM5NS_1   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_2   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_2   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_3   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_3   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_4   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_4   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_5   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_5   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_6   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_6   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_7   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_7   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_8   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_8   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_9   casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_9   5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XM5ND_10  casn   cmg    5nm    vss  sg13_lv_nmos w=2.0u l=0.13u m=4
+XM5NS_10  5nm    cmg    sinkn  vss  sg13_lv_nmos w=2.0u l=0.13u m=2
+XR5P      sinkp  vss    vss  rppd w=2u l=4.0u b=0  $ about 580 ohm, 58 mV: degenerates the sink against its threshold mismatch
+XR5N      sinkn  vss    vss  rppd w=2u l=4.0u b=0  $ about 580 ohm, 58 mV: degenerates the sink against its threshold mismatch
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB, C1 = 10 C2

@@ -106,3 +106,89 @@ ff_hot unless the row says otherwise.
        takes the final value at its end and reports the last time the output
        is outside the 0.1% band
      - int1_step (row settling)
+
+2 Review of the first transistor-level landing
+==============================================
+
+The review of the first landing read every netlist, ran the whole
+modulator, ota_ac and int1_step, and profiled the modulator transient.
+Its cases R-1 to R-9 are below, in the same form. "CI" is ``signoff run
+signoff/sd2.toml`` as ``.ci/run`` calls it; the runs outside CI are make
+targets whose tables are in doc/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R-1
+     - A deck with .tran and a .control block that calls run simulated
+       twice under ngspice -b
+     - costs CI time
+     - every .control block that calls run ends with quit
+     - the mod_dc CPU time and the CI time in the README
+   * - R-2
+     - The whole modulator cost about 16 CPU minutes a run; 390 of its 762
+       instances were in sd2_clkgen
+     - blocks CI
+     - sd2_clkgen rebuilt with 122 instances; rst_n released at 2 us; step
+       control chosen from measured runs (doc/attempts/mod_dc_cpu.rst);
+       OTA slices kept where the offset needs them
+     - mod_dc CPU time in the README (mod_dc_cpu_time in signoff/pending
+       while above 5 minutes); CI time in the README
+   * - R-3
+     - 480 um summing-node switches put about 0.5 pC each on the summing
+       nodes; offset sigma 20.0 mV
+     - blocks ota_offset
+     - switch time constant under 0.4 ns at ss_cold, S3 three times S4,
+       under 30 fC in each summing-node switch in four slices; rows
+       switch_tau and s3_charge replace dac_switch_path. The switches then
+       left 0.6 mV of a 5.71 mV sigma, and OTA1 was resized from the offset
+       (doc/attempts/ota_offset.rst)
+     - ota_offset (30 samples), settling, s3_strength, switch_tau,
+       s3_charge in CI
+   * - R-4
+     - OTA1 gain 49.1 dB at ss, 70 C, 1.08 V, with 0.16 V on the PMOS
+       cascode
+     - blocks ota_gain over the ranges
+     - the PMOS cascode bias is a TAT at the cascode's current density under
+       a 28 kohm rppd, so the folding source keeps 0.17 to 0.26 V and the
+       cascode the rest
+     - row ota_gain_ss_hot in CI; ``make crossings`` (doc/crossings.rst)
+   * - R-5
+     - The planned instance count gave about 7.8 CPU minutes a run
+     - blocks CI
+     - OTA2 unsliced (sd2_ota2, 56 MOS), unsliced second-integrator
+       switches, lean phase generator: 418 MOS in the modulator
+     - mod_dc CPU time and CI time in the README
+   * - R-6
+     - signoff's extraction would write one device per drawn finger
+     - blocks the extracted OTA in place
+     - Not built yet: sd2_ota is not drawn
+     - listed as sd2_ota_layout in signoff/pending
+   * - R-7
+     - A charge limit at ff and a time constant at ss_cold can't both hold
+     - blocks the switch rows
+     - the charge limit is held at tt (s3_charge, printed at every corner
+       as s3_charge_corners) and the time constant at every corner
+     - switch_tau, s3_charge, s3_charge_corners in CI
+   * - R-8
+     - rst_n at 2 us leaves part of the common-mode start-up error at the
+       window start
+     - risks x1's swing at the headroom crossing
+     - mod_dc prints x1 at the window start and its extremes over the
+       window
+     - mod_dc at ss, 70 C, 1.08 V, dcin 0.8 in ``make crossings``
+   * - R-9
+     - Whole-modulator runs stopped with a time step too small on vdd
+     - blocks dc_mean
+     - the supply is 0.5 ohm with 2 nF on vdd; the stops came from the
+       phase generator's delay line, not from the supply
+       (doc/failures.rst, 5.9), and its trim cell is now an all-130 nm
+       delay cell
+     - dc_mean in CI at three inputs a corner; ``make dcsweep`` at nine
+       inputs a corner (doc/dc_sweep.rst)

@@ -155,6 +155,31 @@ the fix that is now in the design or bench.
   gmin stepping. Any "stepping failed" in a run log must be read as a
   failed bench.
 
+5.9 Time step too small in the phase generator's delay line
+  Whole-modulator runs stopped with "Timestep too small ... trouble with
+  node vdd" at ff_hot (dcin -0.5 and +0.5), in one of twenty ota_offset
+  samples, and with gear integration at tt (dcin 0.5, at 1.92 us). vdd is
+  only the first node in the netlist's order that fails ngspice's
+  convergence test. Each stopped run, written out to its stop, showed the
+  same event: the second delay cell of the gap line (sg13g2_dlygate4sd3)
+  switching, its inner node pushed 80 to 110 mV past the rail, its output
+  and the whole next cell (sg13g2_dlygate4sd2, with 180 and 250 nm inner
+  devices) moving a full swing within one 0.1 ns step, after which no step
+  size converged. Neither gmin, a higher iteration limit, a shunt
+  resistance, xmu = 0.3, a charge tolerance of 1e-15 nor gear integration
+  cured it (doc/attempts/mod_dc_cpu.rst, section 4), nor did 3 fF of wire
+  load on the generator's internal nets. With the trim cell changed to
+  sg13g2_dlygate4sd1 (all devices at 130 nm), the three cases that had
+  stopped ran past their stops. The 3 fF wire loads stay, as the estimate
+  of the wiring, and the gaps are 1.10 to 2.17 ns.
+
+  A side finding: with trapezoidal integration, two delay cells driven
+  alone ring between 1.07 and 1.26 V on a 1.2 V rail, one step up and the
+  next down, because their nodes hold only transistor charge, below the
+  charge tolerance (chgtol, 10 fC) under which ngspice's step control does
+  not look. Gear integration damps it.
+
+
 6 Switch budget
 ===============
 

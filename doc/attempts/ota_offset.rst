@@ -1,0 +1,107 @@
+=====================================
+OTA1 offset: attempts and attribution
+=====================================
+
+The row ota_offset asks for an input-referred sigma of at most 3 mV over
+30 mismatch samples at tt, read by the ota_offset bench from the drift of
+the clocked first integrator at zero input. Each attempt below names the
+circuit, the runs and the figure.
+
+1 Step control of the bench
+===========================
+
+The landed bench ran with the sign-off defaults (gear, reltol 1e-4, a 1 ns
+maximum step) and took 3.4 CPU minutes a sample on a machine with four
+other simulations (two samples, 407 CPU s). With trapezoidal integration,
+reltol 1e-3 and a 2 ns maximum step, the same two seeds read -5.27 and
++3.87 mV against -5.14 and +3.81 mV, about 2% apart, in 61 and 63 CPU s.
+
+2 Where the offset comes from (landed circuit, 5.71 mV)
+=======================================================
+
+Copies of the sample deck were run with the kit's mismatch switched off
+(``mm_ok=0``) on every device except one group of sd2_ota, with the fast
+step control of section 1 and seeds 1 to 4. Switching mismatch off on some
+instances changes the random sequence, so the groups are not paired seed
+by seed; the RMS over the seeds is the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left on
+     - Seeds 1 to 4, mV
+     - RMS, mV
+   * - input pair (XM1)
+     - 2.04, -6.51, -0.10, 2.14
+     - 3.6
+   * - folding sources and their resistors (XM2, XR2)
+     - -2.07, -2.75, 2.02, -1.89
+     - 2.2
+   * - output sinks and their resistors (XM5, XR5)
+     - -1.39, 2.79, -1.02, run stopped
+     - 1.9
+   * - cascodes (XM3, XM4)
+     - 0.07, -0.16, -0.01, 0.02
+     - 0.1
+   * - bias network and CMFB
+     - 0.01, 0.01, 0.01, 0.00
+     - 0.01
+   * - switches of the integrator only (sd2_ota without mismatch), seeds 1 to 3
+     - -0.01, -0.88, -0.65
+     - 0.6
+
+The sink run at seed 4 stopped at 1.56 us with a time step too small (see
+doc/failures.rst, 5.9). The three large groups add to about 4.6 mV, in line
+with the 5.71 mV of the 30 samples. The summing-node switches are no
+longer the main part; the TAT current sources and the pair are.
+
+In each of these TATs the source device MS has fewer units than the drain
+device MD (NS = 1 in the pair and the sinks, NS = 3 of ND = 12 in the
+folding sources), so MS sets most of the TAT's current and most of its
+threshold mismatch: with a channel resistance in proportion 1/NS against
+1/ND, MS carries (1/NS)/(1/NS + 1/ND) of the weight, 0.75 in the pair and
+0.8 in the sinks, on a quarter or a fifth of the gate area. The lever is
+more units in MS (a lower ND/NS ratio) and wider units, which cost no
+device instances (m and w are free in run time), while the number of
+slices stays as it is.
+
+3 Attempts
+==========
+
+All transient figures below are the ota_offset deck on the schematic at tt
+with the kit's mismatch, seeds 1 upwards, run on copies of the sample deck
+with the step control of section 1 (trapezoidal, or gear where it says so).
+The DC figures come from a deck of the OTA alone, its bias and its
+common-mode fixture, with a high-gain loop that drives the input until the
+differential output is zero, at tt; they rank the changes quickly but read
+differently from the integrator (the landed circuit gave 3.53 mV there over
+40 seeds against 5.71 mV in the bench).
+
+Attempt 1, landed circuit: 5.71 mV over the 30 samples of CI.
+
+Attempt 2, more MS area only: the pair as 8 um units in TAT 4/2, the
+folding sources as 6 um units in TAT 12/6, the sinks as 2 um units in
+TAT 4/2, with the cascode-bias diode and the 10 uA bias mirrors left as
+they were. The mirrors then gave 13.5 to 14.9 uA, which moved vcn, the sink
+replica and the output common mode. Eight samples: -6.51, -5.88, -1.38,
+0.37, -4.22, 0.89, -2.57 and 5.35 mV, a sigma of about 4 mV, though the DC
+deck read 1.87 mV. Not kept.
+
+Attempt 3, the circuit now in circuits/sd2_ota.sp: the pair as eight
+slices of TAT 3/2 of 8 um, the folding sources as six slices of TAT 8/6 of
+6 um, the sinks as ten slices of TAT 4/2 of 2 um over one 580 ohm rppd of
+2 by 4 um a side, the replicas and mirrors rescaled to 10 uA, and the PMOS
+cascode bias taken from a TAT at the cascode's current density under a
+28 kohm rppd (for the gain at ss, 70 C, 1.08 V). DC deck: 1.63 mV over
+100 seeds (pair 1.48, folding sources 0.48, sinks 0.89 mV over 40 seeds
+each). Bench, trapezoidal: 13 samples with a sigma of 1.25 mV (-2.03 to
++2.23 mV). Gear with reltol 1e-3 on seeds 1 to 4 gave -0.42, -2.24, 0.55
+and -1.51 mV against -0.46, -2.03, 0.47 and -1.46 mV, and the sign-off
+default (gear, reltol 1e-4, 1 ns maximum step) gave -0.45 and -2.01 mV on
+seeds 1 and 2, in 163 and 169 CPU s against about 77 s.
+
+Fewer slices were tried on the same sizes, to save device instances (four
+slices of the pair, three of the folding sources, five of the sinks, the
+same m in all). The DC deck moved little (2.03 mV over 60 seeds), but the
+bench gave 0.87, -3.44, -2.20 and 6.02 mV on seeds 1 to 4, so the slices
+stay where they are.
