@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/sd2.toml"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 BENCH_LINE = re.compile(r"^(\w+) (\S+)( [^:]*)?: (.*)$")
 
 DC_INPUTS = [-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8]
@@ -75,8 +75,8 @@ def verdicts(bench, figures, table):
 
 def signoff_sim(bench, corner, at, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
-    if at:
-        command += ["--at", ",".join(f"{k}={v}" for k, v in at.items())]
+    for key, value in at.items():
+        command += ["--at", f"{key}={value}"]
     done = subprocess.run(command, capture_output=True, text=True)
     return done.stdout + done.stderr
 

@@ -126,3 +126,76 @@ edge can't recover from. Trapezoidal integration, with its default
 truncation tolerance, cuts the points by a third as trtol 20 did and ran
 to the end wherever it was tried, so mod_dc uses it with a 2 ns maximum
 step and a relative tolerance of 1e-3.
+
+4 Runs that stopped, and the choice of gear
+===========================================
+
+The trapezoidal setting of section 3 stopped two of the nine CI runs at
+ff_hot with "Timestep too small ... trouble with node vdd". Every stopped
+run that was written out to its stop showed the phase generator's gap line
+switching (doc/failures.rst, 5.9). The settings below were run on the
+circuit of the time, one ngspice process each, four to nine at once on the
+eight cores, so the CPU times read high. "Stopped" gives the simulated time
+of the stop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and step control
+     - Runs
+     - Result
+     - CPU s a run
+   * - landed circuit, trapezoidal, reltol 1e-3, 2 ns maximum step
+     - CI, nine
+     - ff_hot at dcin -0.5 and +0.5 stopped at 5.29 and 6.59 us
+     - 346 at tt on an idle machine
+   * - as above, xmu = 0.3
+     - ff_hot at -0.5 and +0.5, tt at 0
+     - +0.5 stopped at 5.15 us
+     - 306 to 324
+   * - OTA1 of attempt 3 (doc/attempts/ota_offset.rst), trapezoidal, chgtol 1e-15
+     - ff_hot at -0.5 and +0.5, tt at 0, ss_cold at +0.5
+     - ff_hot +0.5 stopped at 10.25 us
+     - 470 to 519
+   * - same circuit, gear, reltol 1e-3
+     - ff_hot at -0.5 and +0.5, tt at 0, ss_cold at +0.5
+     - all ran; a repeat at tt, dcin +0.5 stopped at 1.92 us
+     - 425 to 479
+   * - as above at tt, dcin +0.5, with reltol 2e-3, with trtol 12, or with
+       five sink slices
+     - one each
+     - stopped at 3.34, 1.63 and 1.92 us
+     -
+   * - the failing runs stopped at 2.5 us, with gmin 1e-10, with 100
+       transient iterations, with rshunt 1e9
+     - two each
+     - gmin and the iteration limit stopped at the same time; rshunt
+       stopped one of the two
+     -
+   * - 3 fF wire loads on the phase generator's internal nets
+     - trapezoidal and gear, four each
+     - trapezoidal stopped at ff_hot +0.5 (3.44 us), gear at ff_hot -0.5
+       (7.54 us)
+     - 296 to 304 (trapezoidal), 415 to 433 (gear)
+   * - wire loads, and the trim cell sg13g2_dlygate4sd1 in place of
+       sg13g2_dlygate4sd2, trapezoidal
+     - nine (CI's)
+     - five stopped, between 0.71 and 9.71 us
+     -
+   * - as above, gear, reltol 1e-3, 2 ns maximum step
+     - nine (CI's)
+     - all ran; errors 0 to 0.00096
+     - 556 (5,002 CPU s for the nine, eight at once)
+   * - wire loads, the gap line as a buffer, a 28 kohm rppd and a 24 fF
+       cap_cmim, trapezoidal
+     - nine (CI's)
+     - all nine stopped, between 1.05 and 9.03 us
+     -
+
+mod_dc therefore runs with gear, reltol 1e-3 and a 2 ns maximum step, on
+the wire-loaded phase generator with the all-130 nm trim cell. That costs
+about a third more CPU time than the trapezoidal setting did, and the run
+is above the 5-minute aim; the figure measured on an idle machine is in the
+README. The cause inside the long-channel delay cells was not found: the
+same cells driven alone, with an ideal or a resistive supply, ran 400
+cycles at ff_hot without a stop.
