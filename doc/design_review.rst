@@ -188,7 +188,9 @@ targets whose tables are in doc/.
      - blocks dc_mean
      - the supply is 0.5 ohm with 2 nF on vdd; the stops came from the
        phase generator's delay line, not from the supply
-       (doc/failures.rst, 5.9), and its trim cell is now an all-130 nm
-       delay cell
+       (doc/failures.rst, 5.9). Its trim cell is now an all-130 nm delay
+       cell, its nets carry wire loads and mod_dc runs with gear; three
+       ff_hot points of the sweep still stop (dc_sweep_ff_hot in
+       signoff/pending)
      - dc_mean in CI at three inputs a corner; ``make dcsweep`` at nine
        inputs a corner (doc/dc_sweep.rst)

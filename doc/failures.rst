@@ -170,8 +170,14 @@ the fix that is now in the design or bench.
   cured it (doc/attempts/mod_dc_cpu.rst, section 4), nor did 3 fF of wire
   load on the generator's internal nets. With the trim cell changed to
   sg13g2_dlygate4sd1 (all devices at 130 nm), the three cases that had
-  stopped ran past their stops. The 3 fF wire loads stay, as the estimate
-  of the wiring, and the gaps are 1.10 to 2.17 ns.
+  stopped ran past their stops, but trapezoidal runs still stopped at five
+  of the nine CI points, and a gap line made of an rppd and a cap_cmim
+  between two buffers stopped all nine. With gear integration, the
+  all-130 nm trim cell and 3 fF of wire load on the generator's internal
+  nets, the nine CI points all run, and ``make dcsweep`` ran 24 of its 27
+  points; three ff_hot runs still stopped (doc/dc_sweep.rst). The cause
+  inside the long-channel delay cells is not found, and those three points
+  stand in signoff/pending. The gaps are now 1.10 to 2.17 ns.
 
   A side finding: with trapezoidal integration, two delay cells driven
   alone ring between 1.07 and 1.26 V on a 1.2 V rail, one step up and the

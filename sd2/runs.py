@@ -97,19 +97,19 @@ def bench_figures(text, bench):
     raise RunError(f"{bench}: no figures; {text.strip().splitlines()[-1][:200] if text.strip() else 'no output'}")
 
 
-def rerun_with_passives(out, bench, swap):
-    """Rerun the deck that signoff wrote with the passive corner swapped."""
-    runs = [p for p in (Path(out) / "spec" / bench).iterdir() if (p / "run.sp").exists()]
-    if len(runs) != 1:
-        raise RunError(f"{bench}: {len(runs)} run folders under {out}")
-    folder = runs[0]
+def rerun_with_passives(out, bench, corner, swap):
+    """Rerun the deck that signoff wrote at corner with the passive corner swapped."""
+    out = Path(out).resolve()
+    folder = out / "spec" / bench / corner
+    if not (folder / "run.sp").exists():
+        raise RunError(f"{bench}: no run folder {folder}")
     deck = (folder / "run.sp").read_text()
     old, new = swap
     swapped = re.sub(rf"^(\.lib .*corner(?:RES|CAP|HBT)\.lib \w+_){old}$", rf"\g<1>{new}", deck, flags=re.M)
     if swapped == deck:
         raise RunError(f"{bench}: no {old} passive corner in {folder / 'run.sp'}")
     (folder / "swapped.sp").write_text(swapped)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(Path(out) / "spice"))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(out / "spice"))
     done = subprocess.run(["ngspice", "-b", "swapped.sp"], cwd=folder, env=env,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -129,7 +129,7 @@ def run_crossing(job):
     out = Path(build) / "crossings" / f"{bench}_{re.sub(r'[^a-z0-9]+', '_', label.lower())}"
     text = signoff_sim(bench, corner, at, out)
     try:
-        figures = rerun_with_passives(out, bench, swap) if swap else bench_figures(text, bench)
+        figures = rerun_with_passives(out, bench, corner, swap) if swap else bench_figures(text, bench)
         return bench, label, figures, None
     except RunError as error:
         return bench, label, {}, str(error)

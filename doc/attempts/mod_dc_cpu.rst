@@ -124,8 +124,9 @@ the stop at 0.69 us of the trtol 20 run at dcin = 0, so the failures are
 not a Newton iteration count. Gear with trtol 20 takes steps that the next
 edge can't recover from. Trapezoidal integration, with its default
 truncation tolerance, cuts the points by a third as trtol 20 did and ran
-to the end wherever it was tried, so mod_dc uses it with a 2 ns maximum
-step and a relative tolerance of 1e-3.
+to the end wherever it was tried, so mod_dc used it with a 2 ns maximum
+step and a relative tolerance of 1e-3, until the stops of section 4 made
+it change to gear.
 
 4 Runs that stopped, and the choice of gear
 ===========================================
