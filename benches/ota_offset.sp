@@ -53,8 +53,9 @@ XBS bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
 
 .tran 1n {tstop} 0 2n uic
 * Step control of mod_dc (doc/attempts/mod_dc_cpu.rst). Against the
-* sign-off default (reltol 1e-4) the offset moves by under 10% and a sample
-* takes about 1.3 CPU minutes in place of 3.4 (doc/attempts/ota_offset.rst).
+* sign-off default (reltol 1e-4) the offset moved by 7 and 11% on two
+* seeds, and a sample takes about 1.3 CPU minutes in place of 3.4
+* (doc/attempts/ota_offset.rst).
 .options reltol=1e-3 method=gear
 
 * ----------------------------------------------------------------------------

@@ -79,10 +79,9 @@ XFLOP     bs        clock_n q rst_n       vdd vss sg13g2_dfrbpq_1  $ samples q o
 * Wire loads of the internal nets
 * ----------------------------------------------------------------------------
 
-* A few microns of metal and the pins between neighbouring cells. Without
-* them these nets held only transistor charge, and a delay cell's output
-* could jump a whole swing in one time step of the simulator, after which no
-* step converged (doc/failures.rst, 5.9).
+* A few microns of metal and the pins between neighbouring cells. They were
+* added while chasing runs that stopped in the delay line; alone they did not
+* stop that (doc/failures.rst, 5.9), but they stand for the real wiring.
 XWIDLE    idle      vss  cparasitic c=3f
 XWGAP1    gap1      vss  cparasitic c=3f
 XWGAP2    gap2      vss  cparasitic c=3f
