@@ -37,6 +37,27 @@ the fix that is now in the design or bench.
   Resistor bodies tied to vdd gave vmax warnings. Every rppd body now goes
   to vss.
 
+1.7 Offset of 5.71 mV with the small switches
+  With the summing-node switches resized, OTA1 itself held most of the
+  offset: its pair, folding sources and sinks were TATs with NS = 1 or
+  NS = ND/4, so the small source device carried most of the threshold
+  mismatch on a fifth to a quarter of the gate area. The TATs now have NS
+  close to ND and wider units, with the slices kept; 30 samples give
+  1.69 mV (doc/attempts/ota_offset.rst).
+
+1.8 Bias mirrors off after the replica changed
+  Widening the folding replica moved vbp, and the 10 uA mirrors taken from
+  it gave 13.5 to 14.9 uA. vcn, the CMFB reference and the output common
+  mode moved with them, and the offset samples read about 4 mV. The mirrors
+  were resized to 10 uA with the new replica.
+
+1.9 Gain of 49.1 dB at ss, 70 C, 1.08 V
+  A narrow diode set the PMOS cascode gate, and its Vsg tracked the corners
+  unlike the cascode's, leaving 0.16 V across the cascode there and
+  starving the folding source at ss, 0 C. The gate now comes from a TAT at
+  the cascode's current density under a 28 kohm rppd: 51.6 dB at the
+  crossing (row ota_gain_ss_hot).
+
 2 Bias
 ======
 
