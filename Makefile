@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/sd2.toml
 CORES  ?= $(shell nproc)
 
-.PHONY: deps run test pytest signoff pending dcsweep crossings clean
+.PHONY: deps run test pytest signoff pending dcsweep crossings extract layout layout-plot clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,7 +15,7 @@ deps:
 # Main job: the modulator at typical with DC inputs
 # ----------------------------------------------------------------------------
 
-run: deps
+run: deps extract
 	signoff sim $(CONFIG) mod_dc --corner tt --out build/run -j $(CORES)
 
 # ----------------------------------------------------------------------------
@@ -27,7 +27,8 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: pending
+signoff: pending extract
+	signoff run signoff/sd2_ota.toml -j $(CORES)
 	signoff run $(CONFIG) -j $(CORES)
 
 pending:
@@ -45,6 +46,28 @@ dcsweep: deps
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: deps
 	$(PYTHON) -m sd2.runs crossings --build build -j $(CORES)
+
+# ----------------------------------------------------------------------------
+# Extracted input OTA, drawn units merged back into the schematic's instances
+# ----------------------------------------------------------------------------
+
+extract: layout
+	$(PYTHON) -m sd2.extract
+
+# ----------------------------------------------------------------------------
+# Layout of the input OTA, into build/layout/
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sd2_ota.tcl </dev/null
+	$(PYTHON) layout/extblock.py build/layout/sd2_ota.gds
+
+# plot of the drawn cell for the docs
+layout-plot: layout
+	$(PYTHON_EXE) -m sd2.layout_plot render build/layout/sd2_ota.gds build/layout/sd2_ota_raw.png --width 500
+	$(PYTHON) -m sd2.layout_plot caption build/layout/sd2_ota_raw.png doc/sd2_ota_layout.png --gds build/layout/sd2_ota.gds
 
 clean:
 	rm -rf build

@@ -106,6 +106,8 @@ XOTA sn sp x1p x1n vcm iota phi1d phi1db phi2 phi2b vdd vss sd2_ota
 * Wire loads
 * ----------------------------------------------------------------------------
 
+* Routing between the cells. The OTA is drawn, and its own wiring comes with
+* its extracted netlist.
 XWSP sp vss cparasitic c=10f
 XWSN sn vss cparasitic c=10f
 XWTP tp vss cparasitic c=5f

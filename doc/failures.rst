@@ -200,6 +200,13 @@ the fix that is now in the design or bench.
   inside the long-channel delay cells is not found, and those three points
   stand in signoff/pending. The gaps are now 1.10 to 2.17 ns.
 
+  With ngspice's debug output, the stopped runs print "node vdd is nan":
+  the whole solution turns NaN once a delay cell's inner nodes, which hold
+  about 1 fC against the 10 fC charge tolerance, have crossed within one
+  accepted step. A charge tolerance of 1e-15 ran both stopped cases that
+  were tried, at 1.7 times gear's CPU time (doc/attempts/mod_dc_cpu.rst,
+  section 5).
+
   A side finding: with trapezoidal integration, two delay cells driven
   alone ring between 1.07 and 1.26 V on a 1.2 V rail, one step up and the
   next down, because their nodes hold only transistor charge, below the
@@ -223,3 +230,37 @@ the fix that is now in the design or bench.
   constant at ss_cold, it left S3 only 2.7 times stronger at tt. At
   L = 1 um its resistance moves 1.27 times from tt to ss_cold instead of
   1.45, which keeps S3 3.5 times stronger at tt.
+
+
+7 Layout of the input OTA
+=========================
+
+7.1 EXTBlock spacing between resistor units
+  The first drawing packed the rppd units 0.6 um apart, which left 0.24 um
+  between their EXTBlock shapes and failed EXTB.b (0.31 um) twenty times.
+  The resistor bodies are now 0.8 um apart, leaving 0.44 um.
+
+7.2 EXTBlock added to the top cell
+  Magic fills the SalBlock gap between close rppd units in the top cell,
+  so adding EXTBlock to every cell with SalBlock would have covered the
+  whole top cell's pSD. layout/extblock.py adds it to the rppd unit cells
+  only.
+
+7.3 A generator call broken by a helper's name
+  A Tcl helper of the layout script named units hid Magic's own units
+  command, which the kit's generators call, and every device failed with
+  "wrong # args". The helpers now have other names.
+
+7.4 make layout up to date
+  The target layout has the name of the folder layout/, so make found it
+  up to date and drew nothing. It is now a phony target.
+
+7.5 Gain read from one output of the extracted OTA
+  ota_dc_gain first read the gain at outp alone and gave 55.3 to 56.5 dB on
+  the extracted netlist against 52.5 to 54.2 dB on the schematic, with the
+  same operating points. The fixture's 1e9 H inductor at the CMFB node
+  resonates with that node's wiring capacitance at a few hertz, and the two
+  halves are not loaded alike, so one output picked up a common-mode part.
+  The bench reads half the differential output, which agrees with the
+  schematic to 0.001 dB. ota_ac reads its loop gain differentially and
+  gives the schematic's figures within 0.1 dB on the extracted cell.

@@ -200,3 +200,101 @@ is above the 5-minute aim; the figure measured on an idle machine is in the
 README. The cause inside the long-channel delay cells was not found: the
 same cells driven alone, with an ideal or a resistive supply, ran 400
 cycles at ff_hot without a stop.
+
+5 The stop traced, and three more settings
+==========================================
+
+With ngspice's debug output on (``set ngdebug``), every stop of section 4
+that was rerun printed "node vdd is nan" before "Timestep too small": the
+whole solution vector turns NaN, and vdd is only the first node that the
+convergence test reads. The stop is therefore no supply or tolerance
+problem. Rerun with every node saved over the last few steps, the stops at
+ff_hot, dcin 0 (3.878 us) and at tt, dcin -0.5 (0.764 us, trapezoidal with
+rshunt) showed the same event as section 4: in the last accepted step
+(0.11 and 0.25 ns) the inner nodes of one gap-line delay cell moved by 0.5
+to 1.05 V, and the cell's output or input was carried 50 mV past the rail.
+Those nodes hold about 1 fC, a tenth of the default charge tolerance
+(chgtol, 10 fC), which then sets the truncation tolerance, so the step
+control lets such a node cross in one step; the Newton iteration of the
+next point then evaluates the kit's MOS model to NaN.
+
+The runs below are the nine CI points (three corners, dcin -0.5, 0, +0.5)
+on the circuit of section 4 with its gear setting replaced as the row says,
+eight to ten runs at once on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - Runs
+     - Result
+     - CPU s a run
+   * - gear, reltol 1e-3, 2 ns maximum step (mod_dc as committed)
+     - tt, dcin +0.5
+     - ran to the end, error 0.00096, 0.808 mW
+     - 537 (``time`` around ``signoff sim``)
+   * - trapezoidal, and 1 fF from every netlist node to ground (cshunt)
+     - nine
+     - four stopped (ff_hot at -0.5, 0 and +0.5, ss_cold at -0.5, between
+       3.88 and 11.41 us)
+     - 363 to 382 for the five that ran
+   * - trapezoidal, rshunt 1e9 (1 nS on every matrix diagonal)
+     - nine
+     - five stopped between 0.76 and 3.73 us
+     -
+   * - trapezoidal, chgtol 1e-15
+     - tt +0.5, ff_hot 0 (a stopped case)
+     - both ran to the end
+     - 636 and 646
+   * - trapezoidal, chgtol 1e-16
+     - six
+     - ended unfinished after 13 minutes, far slower than gear
+     -
+
+A tenfold lower charge tolerance lets the step control see the delay
+cells' inner nodes, and both runs tried went through, but it costs more
+than gear. No setting tried gives a robust run under the 6-minute bound:
+gear stays, and the row mod_dc_cpu_time stays open in signoff/pending. The
+run would reach the bound only with about a third fewer time points or
+instances. The phase generator's edges, where about 85% of the points lie
+(87 points in the 4 ns after each clock edge with gear), and OTA1's 140
+instances, which its offset needs, are what remains to work on.
+
+Short runs to 2.6 us at tt (gear, one process each, four at once) then
+tried the cheapest cuts in the phase generator and the bench. Attributing
+each time point to the node that moved most in it puts about 90% of the
+points in the phase generator (its NOR4 idle gate alone 19%, the two long
+delay cells 20%), but the points are shared by everything that moves at the
+time, so removing one cell's activity saves little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time points
+     - Newton iterations
+   * - none
+     - 8,136
+     - 35,223
+   * - idle gate as a NOR2 of phi1d and phi2d, without dp and dn
+     - 8,016
+     - 34,929
+   * - as above, trim delay cell replaced by a buffer
+     - 7,867
+     - 33,384
+   * - NOR2 idle gate, bench load flop replaced by an inverter input
+     - 8,072
+     - 34,785
+
+Two more runs replaced the gap line itself: three buffers in place of the
+three delay cells (a gap far too short, as a bound on what the line costs)
+cut the Newton iterations from 35,223 to 29,212, and two inverters each
+loading a 74 fF cap_cmim, then a buffer, to 29,505. The loaded inverters
+gave gaps of 0.90 ns at ff_hot and 2.35 ns at ss_cold (clk_phases), a
+spread that no capacitor size fits between the 1 ns and 2.5 ns limits,
+because the inverters' drive and the capacitor corner move together. The
+CPU seconds of these short runs varied by up to 40% between repeats of one
+deck with the load on the machine, so the iteration counts are the
+comparison. Even together these cuts would leave a whole run above the
+bound, and each would weaken a margin (the S4 interlock, the gap at
+ff_hot) or the bench's load, so none was taken.
