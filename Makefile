@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/sd2.toml
 CORES  ?= $(shell nproc)
 
-.PHONY: deps run test pytest signoff pending dcsweep crossings extract layout layout-plot clean
+.PHONY: deps run test pytest signoff pending dcsweep crossings extract layout layout-plot model model-records clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -63,6 +63,28 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sd2_ota.tcl </dev/null
 	$(PYTHON) layout/extblock.py build/layout/sd2_ota.gds
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+
+# One run in Icarus: make model PARAMS=file [AMP=0.3] [DC=0] [SAMPLES=65536]
+PARAMS  ?= build/model/spec/model/tt/model_params.txt
+AMP     ?= 0.3
+DC      ?= 0
+SAMPLES ?= 65536
+
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/sd2_model.vvp model/sd2_model.sv
+	vvp -n build/model/sd2_model.vvp +params=$(PARAMS) +amp=$(AMP) +dc=$(DC) \
+	    +samples=$(SAMPLES) +out=build/model/bits.txt
+	$(PYTHON) -m sd2.sndr build/model/bits.txt --fs 13.8e6 --fin 5e3
+
+# parameters at tt from the block runs, then the long records into doc/
+model-records: deps extract
+	signoff sim $(CONFIG) model --corner tt --out build/model -j 1
+	$(PYTHON) -m sd2.model_records $(PARAMS) --out doc
 
 # plot of the drawn cell for the docs
 layout-plot: layout

@@ -6,7 +6,7 @@ int1_step: first integrator settling after a 0.4 V step
 .include ../circuits/sd2_int1.sp
 
 .param tclk={1/13.8e6}
-.param warm=50
+.param warm=30
 .param stretch={2*tclk}
 .param tramp=1u
 .param ta={(warm + 1)*tclk}

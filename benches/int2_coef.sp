@@ -12,7 +12,7 @@ int2_coef: second integrator input and DAC coefficients
 .param tramp=1u
 .param vrefp=0.9
 .param vrefn=0.3
-.param first=60
+.param first=30
 .param tx1={(first + 1.25)*tclk}
 .param tstop={(first + 4)*tclk}
 .csparam tclk={tclk}
@@ -29,27 +29,20 @@ RX1P x1p_s x1p 100
 RX1N x1n_s x1n 100
 
 * ----------------------------------------------------------------------------
-* Bias, clock, DAC bit toggling
+* Bias
 * ----------------------------------------------------------------------------
 
 XBIAS iota1 iota2 vdd vss sd2_bias
 XOTA1BIAS iota1 iota1 vss vss sg13_lv_nmos w=2u l=0.13u m=8  $ stands for OTA1's bias input
-VCLK clk_s 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
-RCLK clk_s clk 50
-VRST rst_s 0 0
-RRST rst_s rst_n 50
-VQ q_s 0 pulse(0 {vdd} {tclk/2 + 5n} 0.5n 0.5n {tclk - 0.5n} {2*tclk})
-RQ q_s q 100
 
 * ----------------------------------------------------------------------------
-* Phases, integrator, comparator load
+* Phases from the bench, integrator, comparator load
 * ----------------------------------------------------------------------------
 
-XCLK clk rst_n q phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb bs vdd vss sd2_clkgen
+.include include/phase_sources.sp
 XINT2 x1p x1n refp refn vcm vcmi x2p x2n iota2
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int2
 XCMP x2p x2n phi1e qc qcb vdd vss sd2_comparator
-XBS bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
 .include include/phase_loads.sp
 
 .tran 1n {tstop} uic

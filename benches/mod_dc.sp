@@ -45,7 +45,10 @@ XLOAD bs_q clk bs rst_n vdd vss sg13g2_dfrbpq_1
 * Step control from measured runs (doc/attempts/mod_dc_cpu.rst). Gear, because
 * trapezoidal runs stopped at the phase generator's delay line at every corner
 * (doc/failures.rst, 5.9). The figure is a count of bits.
-.options reltol=1e-3 method=gear
+* cshunt puts 2 fF from every net to ground, the least wiring a net has. The
+* delay cells' inner nodes otherwise hold only transistor charge, cross within
+* one step, and leave the MOS model evaluating to NaN.
+.options reltol=1e-3 method=gear cshunt=2e-15
 .meas tran isup avg i(VSUP) from={tstart} to={tend}
 .meas tran power_mw param='-isup*vdd*1e3'
 * x1's swing, differential and on each side, at the window start and over it

@@ -29,26 +29,24 @@ RINP vinp_s vinp 100
 RINN vinn_s vinn 100
 
 * ----------------------------------------------------------------------------
-* Bias, clock, DAC bit toggling as in the loop
+* Bias
 * ----------------------------------------------------------------------------
 
 XBIAS iota1 iota2 vdd vss sd2_bias
 XOTA2BIAS iota2 iota2 vss vss sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA2's bias input
-VCLK clk_s 0 pulse(0 {vdd} {tclk/2} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
-RCLK clk_s clk 50
-VRST rst_s 0 0
-RRST rst_s rst_n 50
-VQ q_s 0 pulse(0 {vdd} {tclk/2 + 5n} 0.5n 0.5n {tclk - 0.5n} {2*tclk})
-RQ q_s q 100
 
 * ----------------------------------------------------------------------------
-* Phases and the integrator
+* Phases and DAC selects from the bench
 * ----------------------------------------------------------------------------
 
-XCLK clk rst_n q phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb bs vdd vss sd2_clkgen
+.include include/phase_sources.sp
+
+* ----------------------------------------------------------------------------
+* Integrator
+* ----------------------------------------------------------------------------
+
 XINT1 vinp vinn refp refn vcm vcmi x1p x1n iota1
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int1
-XBS bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
 .include include/phase_loads.sp
 
 .tran 1n {tstop} 0 2n uic

@@ -205,7 +205,11 @@ the fix that is now in the design or bench.
   about 1 fC against the 10 fC charge tolerance, have crossed within one
   accepted step. A charge tolerance of 1e-15 ran both stopped cases that
   were tried, at 1.7 times gear's CPU time (doc/attempts/mod_dc_cpu.rst,
-  section 5).
+  section 5), but stopped another with gear. With the extracted OTA1, gear
+  stopped three of CI's nine runs. 2 fF from every net to ground
+  (ngspice's cshunt), which reaches the delay cells' inner nodes, ran all
+  nine and the three stopped ones at no extra cost, and mod_dc now carries
+  it (section 6 there).
 
   A side finding: with trapezoidal integration, two delay cells driven
   alone ring between 1.07 and 1.26 V on a 1.2 V rail, one step up and the
@@ -264,3 +268,33 @@ the fix that is now in the design or bench.
   The bench reads half the differential output, which agrees with the
   schematic to 0.001 dB. ota_ac reads its loop gain differentially and
   gives the schematic's figures within 0.1 dB on the extracted cell.
+
+
+8 Real-number model
+===================
+
+8.1 Swing limit at half the OTA's gain
+  The first parameter extraction took the swing as the output range in
+  which the OTA's incremental gain stays above half its peak. That put x1's
+  limit at 0.17 V at ff_hot and x2's at 0.13 V at ss_cold, and the model's
+  peak SNDR fell to 42 and 66 dB, while the transistor modulator runs at
+  both corners. Past half gain the integrator only leaks more, so the limit
+  is now the range above a tenth of the peak gain (0.49 to 0.62 V for x1),
+  and the model gives 70.8 to 71.4 dB.
+
+8.2 Slew rate from the feedthrough kick
+  The charge step first kicks the OTA's output the wrong way through the
+  integrating capacitor, and the steepest slope of the whole response
+  (2 V/ns) came from that kick. The slew rate is now the steepest slope
+  between 20% and 80% of the step, 0.12 V/ns for OTA1 at tt.
+
+8.3 Comparator decisions under the default step control
+  The comparator deck, run with ngspice's default trapezoidal integration
+  and reltol 1e-3, held its latch through four decisions of the wrong
+  sign. Under the configuration's own options (gear, reltol 1e-4), which
+  signoff's header carries into every command bench, the same deck decides
+  every step of the staircase right.
+
+8.4 String case in Icarus
+  A case statement on the parameter's name failed in vvp with an operand
+  width mismatch. The model compares the names with if and else.

@@ -60,7 +60,7 @@ def crossings(time, wave, level, rising=True):
     return time[before] + share * (time[after] - time[before])
 
 
-def sample_bits(waves, supply):
+def sample_bits(waves, supply, window=WINDOW):
     """The bits of bs at the rising clock edges after rst_n is released: warm-up first, then the window."""
     time = column(waves, "time")
     half = supply / 2
@@ -69,10 +69,10 @@ def sample_bits(waves, supply):
         raise BitstreamError("rst_n is never released")
     edges = crossings(time, column(waves, "clk"), half)
     edges = edges[edges > release[0]]
-    if edges.size < WARMUP + WINDOW:
+    if edges.size < WARMUP + window:
         raise BitstreamError(f"the run is truncated: {edges.size} rising clock edges after the release, "
-                             f"{WARMUP + WINDOW} needed")
-    edges = edges[WARMUP:WARMUP + WINDOW]
+                             f"{WARMUP + window} needed")
+    edges = edges[WARMUP:WARMUP + window]
     levels = np.interp(edges, time, column(waves, "bs"))
     unsure = (levels > LOGIC_MARGIN * supply) & (levels < (1 - LOGIC_MARGIN) * supply)
     if unsure.any():

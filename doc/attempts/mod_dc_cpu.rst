@@ -298,3 +298,78 @@ deck with the load on the machine, so the iteration counts are the
 comparison. Even together these cuts would leave a whole run above the
 bound, and each would weaken a margin (the S4 interlock, the gap at
 ff_hot) or the bench's load, so none was taken.
+
+6 Extracted OTA1, and 2 fF on every net
+=======================================
+
+With the drawn OTA1's merged extracted netlist in place, the CI run of
+commit 47d9c01 (gear, reltol 1e-3, 2 ns maximum step) stopped three of
+its nine mod_dc runs, at tt +0.5 (2.72 us) and ff_hot -0.5 and +0.5 (12.1
+and 3.59 us), each with the NaN of section 5. The stopped decks were rerun
+with one option added, one ngspice process each, eight to thirteen at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to gear, reltol 1e-3
+     - Runs
+     - Result
+     - CPU s a run
+   * - chgtol 1e-15
+     - ff_hot +0.5
+     - stopped at 2.03 us
+     -
+   * - chgtol 1e-15, chgtol 3e-15, trtol 3
+     - tt +0.5, ff_hot -0.5
+     - ended unfinished after 13 minutes, slower than the others
+     -
+   * - cshunt 1e-15 (1 fF from every netlist node to ground)
+     - tt +0.5
+     - ran to the end
+     - 655
+   * - cshunt 2e-15
+     - ff_hot +0.5, then the nine CI points
+     - all ten ran to the end; errors 0.00048 to 0.00096, 0.812 mW at tt
+     - 603 to 686
+
+The capacitors reach the inner nodes of the kit's delay cells, which
+otherwise hold only transistor charge, so the step control no longer lets
+them cross within one step. mod_dc runs with gear, reltol 1e-3 and 2 fF on
+every net, about as fast as without it. The run stays above the 6-minute
+bound.
+
+7 CI's time
+===========
+
+The CI run of commit 47d9c01 took 190 CPU minutes (11,402 s) without the
+model's benches: the nine mod_dc runs about 92, the 30 ota_offset samples
+63 (126 s each with the extracted OTA1), int1_step 22 and int2_coef 15,
+with 15 more for the planted fault that reruns int2_coef. model_dc adds
+nine whole-modulator runs, so four benches were made cheaper, each checked
+at its corners against the figures it gave before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figures before and after
+     - CPU s a run
+   * - int1_step
+     - 30 warm-up clocks in place of 50
+     - settling 9.2, 20.2, 5.9 ns; 9.2, 20.0, 5.8 ns
+     - 435 before
+   * - int2_coef
+     - 30 warm-up clocks in place of 60, phases from bench sources
+       (benches/include/phase_sources.sp, tt timing of sd2_clkgen)
+     - a2 0.4974 to 0.4979, b2 0.1662 to 0.1664; a2 0.4964 to 0.4989,
+       b2 0.1666 to 0.1680
+     - 294 before, 26 to 29 after
+   * - ota_offset
+     - phases from the same bench sources
+     - sigma 1.67 mV; 2.55 mV (doc/attempts/ota_offset.rst)
+     - 126 before, 29 after
+   * - model_dc
+     - 64-bit window, half of mod_dc's (doc/model.rst)
+     - agreement 0.0019 at tt, +0.5
+     - 376

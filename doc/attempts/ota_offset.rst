@@ -109,3 +109,21 @@ stay where they are.
 Result: the 30 samples of the CI run of 2026-12-23 (commit f01ca55, gear,
 reltol 1e-3, 2 ns maximum step) give a sigma of 1.69 mV, from -3.32 to
 +3.75 mV, against the limit of 3 mV. The row is met.
+
+Extracted OTA1 and the bench's run time
+=======================================
+
+With the drawn OTA1 in place (its merged extracted netlist), the CI run of
+commit 47d9c01 gave a sigma of 1.67 mV over the 30 samples, but a sample
+then took 126 CPU s with eight runs at once, above the 1.5-minute budget
+of a sample. Most of a sample's time points come from the phase
+generator's edges, so the bench now drives the integrator's phase lines
+and DAC selects from pulse sources through 50 ohm, with 0.3 ns edges and
+the tt timing of sd2_clkgen under its switch loads (clk_phases: phi1e
+1.8 ns after the clock edge, phi1d 0.65 ns after phi1e, phi2 1.5 ns after
+phi1d), and keeps the phase lines' wire loads. The same 30 seeds then gave
+a sigma of 2.55 mV (-4.12 to +4.96 mV), met against 3 mV, in 29 CPU s a
+sample (866 CPU s for the 30, four at once). Seed 1 gave -0.40 mV in the
+first bench and +3.13 mV in the second, so the two are not compared
+sample by sample. The cause of the larger sigma was not traced; it is the
+figure of the bench that CI now runs, and it meets the row.
