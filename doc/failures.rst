@@ -250,10 +250,10 @@ the fix that is now in the design or bench.
   whole top cell's pSD. layout/extblock.py adds it to the rppd unit cells
   only.
 
-7.3 A generator call broken by a helper's name
-  A Tcl helper of the layout script named units hid Magic's own units
+7.3 A generator call broken by a procedure's name
+  A Tcl procedure of the layout script named units hid Magic's own units
   command, which the kit's generators call, and every device failed with
-  "wrong # args". The helpers now have other names.
+  "wrong # args". The procedures now have other names.
 
 7.4 make layout up to date
   The target layout has the name of the folder layout/, so make found it

@@ -204,15 +204,22 @@ set bias [concat [interleave XMBD XMBS] [interleave XMB1D XMB1S] \
 lappend rows [list n 1.1 $bias 0]
 lappend rows [list n 1.1 [interleave XMTD XMTS] 0]
 
+# next unused slices of a sliced TAT, one a letter of order (P or N half)
+proc slices {device order} {
+    global count
+    set row {}
+    foreach side $order {
+        set slice 1
+        while {[dict exists $count ${device}${side}D_$slice]} {incr slice}
+        set row [concat $row [interleave ${device}${side}D_$slice ${device}${side}S_$slice]]
+    }
+    return $row
+}
+
 # input pair, common centroid over two rows, dummies at the ends
 set pair {}
 foreach sides {{P N N P P N N P} {N P P N N P P N}} {
-    set row [list [dummy XM1PD_1 vss]]
-    foreach side $sides {
-        set slice 1
-        while {[dict exists $count XM1${side}D_$slice]} {incr slice}
-        set row [concat $row [interleave XM1${side}D_$slice XM1${side}S_$slice]]
-    }
+    set row [concat [list [dummy XM1PD_1 vss]] [slices XM1 $sides]]
     lappend row [dummy XM1PD_1 vss]
     lappend pair $row
 }
@@ -221,13 +228,7 @@ lappend rows [list n 1.1 [lindex $pair 1] 0 ring]
 
 # sinks, slices of the two halves alternating
 foreach order {{P N P N P N P N P N} {N P N P N P N P N P}} {
-    set row {}
-    foreach side $order {
-        set slice 1
-        while {[dict exists $count XM5${side}D_$slice]} {incr slice}
-        set row [concat $row [interleave XM5${side}D_$slice XM5${side}S_$slice]]
-    }
-    lappend rows [list n 1.1 $row 0]
+    lappend rows [list n 1.1 [slices XM5 $order] 0]
 }
 
 # NMOS cascodes
@@ -253,13 +254,7 @@ foreach start {p n p} {
 
 # folding sources, two slices of each half a row
 foreach order {{P N P N} {N P N P} {P N P N}} {
-    set row {}
-    foreach side $order {
-        set slice 1
-        while {[dict exists $count XM2${side}D_$slice]} {incr slice}
-        set row [concat $row [interleave XM2${side}D_$slice XM2${side}S_$slice]]
-    }
-    lappend rows [list p 1.1 $row 0]
+    lappend rows [list p 1.1 [slices XM2 $order] 0]
 }
 
 # PMOS bias

@@ -1,6 +1,6 @@
 # nistat-sd2
 
-nistat-sd2 is a second-order, one-bit switched-capacitor delta-sigma modulator for the wide-band sensing channel of a wearable medical patch. It is hard IP on IHP SG13G2 with sg13_lv devices, runs from 1.2 V (1.08 to 1.32 V, 0 to 70 C), and is clocked at 13.8 MHz with an oversampling ratio of 64, which gives a 107.8 kHz signal band. Two delaying integrators in the Boser-Wooley arrangement, each built around a fully differential folded-cascode OTA with switched-capacitor common-mode feedback, drive a track-and-latch comparator. Every OTA transistor, its bias network included, is a trapezoidal association of minimum-length transistors (TAT). The whole circuit is written as transistor-level SPICE, and the logic that the loop needs is kit standard cells.
+nistat-sd2 is a second-order, one-bit switched-capacitor delta-sigma modulator for the wide-band sensing channel of a wearable medical patch. It is hard IP on IHP SG13G2 with sg13_lv devices, runs from 1.2 V (1.08 to 1.32 V, 0 to 70 C), and is clocked at 13.8 MHz with an oversampling ratio of 64, which gives a 107.8 kHz signal band. Two delaying integrators in the Boser-Wooley arrangement, each built around a fully differential folded-cascode OTA with switched-capacitor common-mode feedback, drive a track-and-latch comparator. Every OTA transistor, its bias network included, is a trapezoidal association of minimum-length transistors (TAT). The whole circuit is written as transistor-level SPICE, the logic that the loop needs is kit standard cells, OTA1 is drawn in Magic and simulated from its extracted netlist, and a real-number SystemVerilog model of the loop carries the SNDR rows.
 
 ## 1 Block diagram
 
@@ -19,54 +19,65 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/6
 
 ## 2 Results
 
-Every figure below comes from the schematic; nothing is drawn or extracted yet, and the model is not written. The figures of the table were printed by the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit f01ca55, `signoff run signoff/sd2.toml`), which ended SIGNOFF OPEN: every row that it judged is met, and only the unbuilt model and logic rows failed, as `signoff/pending` lists them.
+The figures of the table were printed by the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 32f8a06, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`), which ended SIGNOFF PASS for sd2_ota and SIGNOFF OPEN for sd2: every row that it judged is met, and only the logic rows, whose logic is not written yet, failed, as `signoff/pending` lists them. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0.00048, 0.00096 | | | schematic | mod_dc, CI | met |
-| dc_mean, mean error at every corner | 0.015 max | as above | 0.00048, 0.00048, 0.00096 | 0, 0.00048, 0.00096 | schematic | mod_dc, CI | met |
-| power | 1.5 mW max | 0.809 mW | | | schematic | mod_dc, CI | met |
-| ota_gain, OTA1 DC gain | 50 dB min | 53.5 dB | 54.8 dB | 51.5 dB | schematic | ota_ac, CI | met |
-| ota_pm, OTA1 phase margin, lower state | 60 deg min | 67.9 deg | 67.3 deg | 67.6 deg | schematic | ota_ac, CI | met |
-| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 102.4 deg | 102.9 deg | 103.3 deg | schematic | ota_ac, CI | met |
-| settling, 0.4 V step to 0.1% | 30 ns max | 7.9 ns | 10.1 ns | 6.0 ns | schematic | int1_step, CI | met |
-| ota_offset, sigma of 30 samples | 3 mV max | 1.69 mV (-3.32 to +3.75) | | | schematic | ota_offset, CI | met |
+| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0.00048, 0.00096 | | | extracted | mod_dc, CI | met |
+| dc_mean, mean error at every corner | 0.015 max | as above | 0.00096, 0.00048, 0.00048 | 0.00096, 0.00048, 0.00144 | extracted | mod_dc, CI | met |
+| power | 1.5 mW max | 0.813 mW | | | extracted | mod_dc, CI | met |
+| ota_gain, OTA1 DC gain | 50 dB min | 53.4 dB | 54.7 dB | 51.5 dB | extracted | ota_ac, CI | met |
+| ota_pm, OTA1 phase margin, lower state | 60 deg min | 68.7 deg | 69.3 deg | 67.8 deg | extracted | ota_ac, CI | met |
+| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 99.4 deg | 98.9 deg | 100.4 deg | extracted | ota_ac, CI | met |
+| settling, 0.4 V step to 0.1% | 30 ns max | 9.2 ns | 20.0 ns | 5.8 ns | extracted | int1_step, CI | met |
+| ota_offset, sigma of 30 samples | 3 mV max | 2.55 mV | | | extracted | ota_offset, CI | met |
 | ota2_pm, OTA2 phase margin, lower state | 60 deg min | 71.0 deg | 71.0 deg | 70.7 deg | schematic | ota2_ac, CI | met |
 | ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 91.2 deg | 91.6 deg | 91.7 deg | schematic | ota2_ac, CI | met |
 | bias_startup | 2 us max | 0.92 us | 1.07 us | 0.91 us | schematic | bias_start, CI | met |
-| ota1_noise, OTA1 input noise at 1 kHz (estimate) | 330 nV/rtHz max | 154 | 154 | 154 | schematic | ota_noise, CI | met |
-| sndr, peak SNDR | 66 dB min | | | | model | | open: model not built |
-| model_agreement | 0.01 max | | | | model | | open: model not built |
+| ota1_noise, OTA1 input noise at 1 kHz (estimate) | 330 nV/rtHz max | 154 | 154 | 154 | extracted | ota_noise, CI | met |
+| sndr, peak SNDR | 66 dB min | 71.1 dB | 70.8 dB | 71.4 dB | model | model, CI | met |
+| sndr_stretch | 72 dB min, gates nothing | 71.1 dB | 70.8 dB | 71.4 dB | model | model, CI | missed, printed |
+| model_agreement, at -0.5, 0, +0.5 | 0.01 max | 0, 0, 0.0019 | 0.0038, 0.0019, 0.0019 | 0, 0, 0.0019 | model and extracted | model_dc, CI | met |
 | logic rows (bench, reset, slack, route) | | | | | logic | | open: logic not written |
 
-The project's own rows hold at every corner in the same run: OTA1's gain at ss, 70 C, 1.08 V is 51.6 dB (ota_gain_ss_hot, 50 min); the switch time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.29, 0.37 and 0.23 ns (0.4 max); S3 is 3.47, 3.55 and 4.95 times stronger than S4 (3 min); S3 puts 24.3 fC on a held summing node at tt (30 fC max; 21.0 and 26.8 fC at ss_cold and ff_hot); the phase generator holds gaps of 1.10 to 2.17 ns and a lead of 0.50 to 0.94 ns; the second integrator gives a2 = 0.497 to 0.498 and b2 = 0.166; the comparator makes no wrong decision. The planted fault (a second DAC capacitor of three units, `tests/faults/cd2_three_units.patch`) was caught by int2_b2_high.
+The project's own rows hold at every corner in the same run: OTA1's gain at ss, 70 C, 1.08 V is 51.5 dB (ota_gain_ss_hot, 50 min); the switch time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.23 to 0.37 ns (0.4 max); S3 is 3.47 to 4.95 times stronger than S4 (3 min); S3 puts 24.3 fC on a held summing node at tt (30 fC max); the phase generator holds gaps of 1.10 to 2.17 ns and a lead of 0.50 to 0.94 ns; the second integrator gives a2 = 0.496 to 0.499 and b2 = 0.1666 to 0.1680; the comparator makes no wrong decision. Both planted faults were caught: a second DAC capacitor of three units (`tests/faults/cd2_three_units.patch`) by int2_b2_high, and a first integrating capacitor of 12 units (`tests/faults/ci1_twelve_units.patch`) by sndr (30.3 to 35.8 dB). The stretch row sndr_stretch lies above this loop's ideal quantization limit at OSR 64 (about 71 dB) and is printed only.
 
-Outside CI, on the same circuits: `make dcsweep` (doc/dc_sweep.rst) met dc_mean at 24 of its 27 points with errors up to 0.0024, and three ff_hot runs (dcin -0.2, +0.2, +0.4) stopped with a time step too small inside the phase generator's delay line (doc/failures.rst, 5.9). `make crossings` (doc/crossings.rst) found OTA1's gain at 47.4 dB at ff, 70 C, 1.08 V, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns) and no operating point for ota_ac with ss devices and bcs passives; these stand in `signoff/pending`.
+Outside CI, on earlier circuits: `make dcsweep` (doc/dc_sweep.rst) met dc_mean at 24 of its 27 points with errors up to 0.0024; its three ff_hot runs that stopped (dcin -0.2, +0.2, +0.4) were rerun one by one with the current bench and the extracted OTA1 and met dc_mean (errors 0.00048 to 0.00096), but the whole sweep has not been rerun. `make crossings` (doc/crossings.rst) found OTA1's gain at 47.4 dB at ff, 70 C, 1.08 V, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns) and no operating point for ota_ac with ss devices and bcs passives; these stand in `signoff/pending`.
 
-Run time (DR-11, R-2): the modulator holds 418 MOS instances and the bench's load flop 32 more (762 and 34 before). Trapezoidal integration stopped runs at every corner once the circuit changed (doc/attempts/mod_dc_cpu.rst, section 4), so mod_dc runs with gear, a relative tolerance of 1e-3 and a 2 ns maximum step. Nine such runs took 5,002 CPU s with eight of them at once on eight cores, about 9 CPU minutes a run, and one run at tt, dcin 0 took 598 CPU s (`time` around `signoff sim signoff/sd2.toml mod_dc --corner tt --at dcin=0 -j 1`, with eight crossing runs on the cores), against the 5-minute aim and the 6-minute bound; with trapezoidal integration a run had taken 346 CPU s (5.8 minutes) on an idle machine. An ota_offset sample takes about 1.3 CPU minutes (77 to 82 CPU s for four, with other runs on the cores). The whole CI run (`.ci/run` on a clean clone of f01ca55, empty HOME, 8 cores) took 27 minutes of wall time and 162 CPU minutes (9,746 CPU s), with no other simulation on the machine apart from one of a few seconds. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 418 kit MOS instances and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 787 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). One run at tt took 537 to 686 CPU s (`time` around `signoff sim signoff/sd2.toml mod_dc --corner tt -j 1` and copies of the deck, with other simulations on the eight cores; doc/attempts/mod_dc_cpu.rst), above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. In the CI run above, a mod_dc run took 579 s of wall time with eight at once, a model_dc run 361 s, an ota_offset sample 27 s and a model run 43 s. The whole CI run (empty HOME, 8 cores) took 26 minutes 56 s of wall time and 178 CPU minutes (10,671 CPU s). The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
-## 3 Set-up and use
+## 3 Layout of OTA1
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 with pip, and the sign-off command `signoff`, which is installed on the chip machines of this workplace and judges every row. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+OTA1 (`sd2_ota`) and its CMFB are drawn by `layout/sd2_ota.tcl`, a Magic script that places every unit of every instance from the kit's device generators: the MD and MS units of each TAT interdigitated, the input pair as a common-centroid array over two rows with dummies at the row ends inside its own ring of substrate ties, the slices of the two halves alternating, and the CMFB capacitors as unit rows. `make layout` writes `build/layout/sd2_ota.gds`, and `make extract` runs Magic's extraction and merges the drawn units back into the schematic's instances with the wiring capacitance kept (`sd2/extract.py`), so that every bench simulates the drawn cell with the schematic's 166 instances and mismatch draws (signoff's own extraction writes 777 devices). The configuration `signoff/sd2_ota.toml` (kind analog) checks the cell alone: zero DRC errors in the kit's deck, an LVS match, its DC gain at every corner (52.5 to 54.2 dB, at least 50), and a planted layout fault (a PMOS cascode gate wired to the NMOS cascode bias, `tests/faults/cascode_gate_on_vcn.patch`) that LVS catches. The cell measures 90.5 x 261.0 um (23,608 um2) with 3,656 fF of wiring capacitance; it is a first cut with unpacked rows. `make layout-plot` renders `doc/sd2_ota_layout.png`, and `doc/ota.rst` (section 6) gives the figures of the extracted cell.
+
+## 4 Real-number model
+
+`model/sd2_model.sv` is a SystemVerilog model with real numbers of the loop, one iteration a clock, with integrator leakage from the OTAs' DC gain, linear settling with a slew limit, swing limits, comparator offset and input-referred noise (kT/C of both phases and OTA1's band noise from .noise, an estimate). The model bench (`python3 -m sd2.model_bench sndr`) simulates the blocks at the corner that signoff sets, prints every parameter with its unit, runs the model in Icarus at eight amplitudes from -20 to -1 dBFS with a 5 kHz input and prints the peak in-band SNDR (`sd2/sndr.py`, 4-term Blackman-Harris window, 107.8 kHz band). The bench model_dc runs the whole modulator on transistors and the model at the same DC input and corner and prints the difference of their triangular-weighted means over a 64-bit window. `doc/model.rst` gives the equations and where each parameter comes from. `make model PARAMS=file AMP=0.3` runs the model once, and `make model-records` writes the records too long for CI to `doc/model_records.rst` (SNDR against amplitude from -80 dBFS and a 2^18-point spectrum, at tt). A planted circuit fault (Ci1 of 12 units, `tests/faults/ci1_twelve_units.patch`) moves the model's SNDR below its row at every corner.
+
+## 5 Set-up and use
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Icarus Verilog, GNU make, Python 3.11 with pip (numpy, matplotlib, klayout, pytest), and the sign-off command `signoff`, which is installed on the chip machines of this workplace and judges every row. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages and runs the modulator on transistors at typical with DC inputs of -0.5, 0 and +0.5 of full scale, printing the bitstream mean, its error and the supply power of each run |
-| `make test` | Installs the Python packages, runs the tests of the measurement code, prints `signoff/pending` and runs `signoff run signoff/sd2.toml` whole |
+| `make run` | Installs the Python packages, draws and extracts OTA1, and runs the modulator on transistors at typical with DC inputs of -0.5, 0 and +0.5 of full scale, printing the bitstream mean, its error and the supply power of each run |
+| `make test` | Installs the Python packages, runs the Python tests, prints `signoff/pending`, draws and extracts OTA1, and runs `signoff run` whole on `signoff/sd2_ota.toml` and `signoff/sd2.toml` |
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. Other targets: `make layout` and `make extract` (OTA1's drawing and merged extracted netlist in `build/`), `make layout-plot` (the PNG in `doc/`), `make model PARAMS=file` (one model run in Icarus) and `make model-records` (the model's long records in `doc/`).
 
 Two longer design runs stay outside CI and write their tables to `doc/`, failures included: `make dcsweep` runs the modulator at nine DC inputs across +-0.8 of full scale at each corner (`doc/dc_sweep.rst`, about 250 CPU minutes), and `make crossings` runs each block's shortest bench at the crossings of the specification's supply and temperature ranges and with the passive corners swapped (`doc/crossings.rst`; its last run took 20 minutes on eight cores).
 
-## 4 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One block a file: `sd2_ota`, `sd2_bias`, `sd2_comparator`, `sd2_clkgen`, the four switch cells, the two integrators and the top `sd2_modulator` |
-| `benches/` | Plain ngspice decks, one for each bench of the sign-off configuration |
-| `sd2/` | Measurement code (the triangular-weighted bitstream mean) and the runs outside CI (`runs.py`) |
-| `tests/` | Tests of the measurement code; inputs written here are in `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | The configuration `sd2.toml`, its locked limits and the list of open items |
-| `doc/` | OTA sizing, design review, design failures and attempts |
+| `circuits/` | One block a file: `sd2_ota`, `sd2_ota2`, `sd2_bias`, `sd2_comparator`, `sd2_clkgen`, the five switch cells, the two integrators and the top `sd2_modulator` |
+| `layout/` | The Magic script that draws `sd2_ota`, and the GDS fix-up it needs |
+| `model/` | The real-number SystemVerilog model |
+| `benches/` | Plain ngspice decks, one for each deck bench of the sign-off configurations |
+| `sd2/` | Python: bitstream mean, SNDR, the model's benches and records, the merged extraction, the layout plot and the runs outside CI |
+| `tests/` | Python tests; inputs written here are in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | The configurations `sd2.toml` and `sd2_ota.toml`, the locked limits and the list of open items |
+| `doc/` | OTA sizing and layout, the model, design review, design failures, attempts and the records made outside CI |
