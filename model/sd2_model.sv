@@ -159,28 +159,16 @@ module sd2_model;
   endtask
 
   task automatic read_plusargs();
+    string names[] = '{"a1", "a2", "b2", "vref", "gain1_db", "gain2_db", "tau1", "tau2",
+                       "slew1", "slew2", "tset", "swing1", "swing2", "cmp_offset",
+                       "cmp_hyst", "noise", "fs", "fin", "amp", "dc"};
+    string format;
     real value;
     if ($value$plusargs("params=%s", params)) read_params(params);
-    if ($value$plusargs("a1=%f", value))         a1 = value;
-    if ($value$plusargs("a2=%f", value))         a2 = value;
-    if ($value$plusargs("b2=%f", value))         b2 = value;
-    if ($value$plusargs("vref=%f", value))       vref = value;
-    if ($value$plusargs("gain1_db=%f", value))   gain1_db = value;
-    if ($value$plusargs("gain2_db=%f", value))   gain2_db = value;
-    if ($value$plusargs("tau1=%f", value))       tau1 = value;
-    if ($value$plusargs("tau2=%f", value))       tau2 = value;
-    if ($value$plusargs("slew1=%f", value))      slew1 = value;
-    if ($value$plusargs("slew2=%f", value))      slew2 = value;
-    if ($value$plusargs("tset=%f", value))       tset = value;
-    if ($value$plusargs("swing1=%f", value))     swing1 = value;
-    if ($value$plusargs("swing2=%f", value))     swing2 = value;
-    if ($value$plusargs("cmp_offset=%f", value)) cmp_offset = value;
-    if ($value$plusargs("cmp_hyst=%f", value))   cmp_hyst = value;
-    if ($value$plusargs("noise=%f", value))      noise = value;
-    if ($value$plusargs("fs=%f", value))         fs = value;
-    if ($value$plusargs("fin=%f", value))        fin = value;
-    if ($value$plusargs("amp=%f", value))        amp = value;
-    if ($value$plusargs("dc=%f", value))         dc = value;
+    foreach (names[index]) begin
+      format = {names[index], "=%f"};
+      if ($value$plusargs(format, value)) set_value(names[index], value);
+    end
     void'($value$plusargs("samples=%d", samples));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("out=%s", out));

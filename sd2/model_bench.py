@@ -469,8 +469,10 @@ def modulator_deck(env, dcin):
     text = text.replace(".include include/supply_refs.sp", supply)
     text = re.sub(r"(?m)^\.param dcin=.*$", f".param dcin={dcin}", text)
     last = bitmean.WARMUP + AGREEMENT_WINDOW
-    text = re.sub(r"(?m)^\.param tend=.*$", f".param tend={{trelease + {last + 0.5}*tclk}}", text)
-    text = re.sub(r"(?m)^\.param tstop=.*$", f".param tstop={{trelease + {last + 1}*tclk}}", text)
+    for name, clocks in (("tend", last + 0.5), ("tstop", last + 1)):
+        text, count = re.subn(rf"(?m)^\.param {name}=.*$", f".param {name}={{trelease + {clocks}*tclk}}", text)
+        if count != 1:
+            raise BenchError(f"benches/mod_dc.sp has {count} lines .param {name}=, one expected")
     title, body = text.split("\n", 1)
     return head(env, title) + body
 
