@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/sd2.toml
 CORES  ?= $(shell nproc)
 
-.PHONY: deps run test pytest signoff pending dcsweep crossings extract layout layout-plot model model-records datasheet clean
+.PHONY: deps run test pytest signoff pending dcsweep crossings sine extract layout layout-plot model model-records datasheet clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -46,6 +46,12 @@ dcsweep: deps
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: deps
 	$(PYTHON) -m sd2.runs crossings --build build -j $(CORES)
+
+# whole modulator on transistors with a -3 dBFS sine at tt, 4096 clocks, and
+# the model on the same stimulus (doc/sine_record.rst): hours on one core.
+# make sine RUN="label" names the run in the record.
+sine: deps extract
+	$(PYTHON) -m sd2.sine --run "$(RUN)"
 
 # ----------------------------------------------------------------------------
 # Extracted input OTA, drawn units merged back into the schematic's instances

@@ -40,8 +40,8 @@ vam1   iota1 load1 0
 vam2   iota2 load2 0
 xw1    iota1 vss   cparasitic  c=20f
 xw2    iota2 vss   cparasitic  c=20f
-xota1  in1 in1 out1p out1n vcm load1 lo hi hi lo vdd vss  sd2_ota
-xota2  in2 in2 out2p out2n vcm load2 lo hi hi lo vdd vss  sd2_ota
+xota1  in1 in1 out1p out1n load1 lo hi hi lo vdd vss  sd2_ota
+xota2  in2 in2 out2p out2n load2 lo hi hi lo vdd vss  sd2_ota
 xc1p   out1p vss   cap_cmim  w=7u  l=7u  m=12
 xc1n   out1n vss   cap_cmim  w=7u  l=7u  m=12
 xc2p   out2p vss   cap_cmim  w=7u  l=7u  m=12

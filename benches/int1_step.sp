@@ -63,7 +63,7 @@ RQ q_s q 100
 * ----------------------------------------------------------------------------
 
 XCLK clk rst_n q phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb bs vdd vss sd2_clkgen
-XINT1 vinp vinn refp refn vcm vcmi x1p x1n iota1
+XINT1 vinp vinn refp refn vcmi x1p x1n iota1
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int1
 XBS bs_q bs_qn clk bs rst_n vdd vss sg13g2_dfrbp_1
 
@@ -118,6 +118,36 @@ let settle_fs_ns = (lastb - t2b)*1e9
 let step_a_v = xa1 - xa0
 let step_b_v = xb1 - xb0
 print settle_ns settle_fs_ns step_a_v step_b_v
+
+* clocked output common mode against the OTA's own target, at the end of
+* every phase: cm_mv over the cycles between the steps, cm_release_mv over
+* the cycles around 2 us, where mod_dc releases rst_n
+let cmd = (v(x1p) + v(x1n))/2 - v(xint1.xota.vcmo)
+let cm_worst = 0
+let cycle = 26
+while cycle le 28
+  let at_end = tclk/2 + cycle*tclk - 1n
+  meas tran cm_here find cmd at=$&at_end
+  let cm_worst = max(cm_worst, abs(cm_here))
+  let at_end = (cycle + 1)*tclk - 1n
+  meas tran cm_here find cmd at=$&at_end
+  let cm_worst = max(cm_worst, abs(cm_here))
+  let cycle = cycle + 1
+end
+let cm_release_mv = cm_worst*1e3
+let cm_worst = 0
+let cycle = 1
+while cycle le 6
+  let at_end = ta + stretch + tclk/2 + cycle*tclk - 1n
+  meas tran cm_here find cmd at=$&at_end
+  let cm_worst = max(cm_worst, abs(cm_here))
+  let at_end = at_end + tclk/2
+  meas tran cm_here find cmd at=$&at_end
+  let cm_worst = max(cm_worst, abs(cm_here))
+  let cycle = cycle + 1
+end
+let cm_mv = cm_worst*1e3
+print cm_mv cm_release_mv
 * For the datasheet (sd2/datasheet.py), step_a.txt in the run's folder: x1's
 * differential output and phi2 over step A only, from 5 ns before phi2 rises
 * to the end of the settling window (enda), a few hundred points.

@@ -4,7 +4,8 @@ int2_coef: second integrator input and DAC coefficients
 * ============================================================================
 * x1 is held by the bench and q toggles every cycle. With x1 at zero each
 * cycle moves x2 by -b2 y, y = +-0.6 V; with x1 at 0.1 V two cycles move it
-* by 2 a2 x1, the DAC steps cancelling.
+* by 2 a2 x1, the DAC steps cancelling. The capacitors give a2 = 1/4 and
+* b2 = 1/24.
 
 .include ../circuits/sd2_int2.sp
 
@@ -12,11 +13,12 @@ int2_coef: second integrator input and DAC coefficients
 .param tramp=1u
 .param vrefp=0.9
 .param vrefn=0.3
-.param first=30
+.param first=60
 .param tx1={(first + 1.25)*tclk}
 .param tstop={(first + 4)*tclk}
 .csparam tclk={tclk}
 .csparam first={first}
+.csparam tramp={tramp}
 
 * ----------------------------------------------------------------------------
 * Supply, references, x1 from the bench
@@ -68,6 +70,33 @@ meas tran xe find xd at=$&td
 let b2 = abs((xb - xa) - (xc - xb))/(2*0.6)
 let a2 = ((xe - xc) - (xc - xa))/(2*0.1)
 print a2 b2
+
+* x2's output common mode against OTA2's own vcmo at the end of each phase:
+* cm_mv over the last six clocks, when the start-up error has decayed
+* (clock 60 on, about 4.3 us), and cm_release_mv over clocks 26 to 28, where
+* mod_dc releases rst_n at 2 us
+let cm = (v(x2p) + v(x2n))/2 - v(xint2.xota.vcmo)
+let cm_mv = 0
+let k = 2*(first - 2)
+while k <= 2*(first + 4)
+  let t = k*tclk/2 - 1n
+  meas tran cm_at find cm at=$&t
+  if abs(cm_at)*1e3 > cm_mv
+    let cm_mv = abs(cm_at)*1e3
+  end
+  let k = k + 1
+end
+let cm_release_mv = 0
+let k = 52
+while k <= 58
+  let t = k*tclk/2 - 1n
+  meas tran cm_at find cm at=$&t
+  if abs(cm_at)*1e3 > cm_release_mv
+    let cm_release_mv = abs(cm_at)*1e3
+  end
+  let k = k + 1
+end
+print cm_mv cm_release_mv
 quit
 .endc
 

@@ -4,7 +4,8 @@ ota2_ac: OTA2 DC gain and loop gains in the second integrator, both phase states
 * ============================================================================
 
 * OTA2 takes iota2 (5 uA) of its own bias cell. The comparator loads the
-* outputs in both states, with lat at the phi1 level of the state.
+* outputs in both states, with lat at the phi1 level of the state. The
+* integrator copies carry Cs2 6 Cu, Cd2 1 Cu and Ci2 24 Cu per side.
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -34,7 +35,7 @@ RINNi        vin_si   vinni    100
 
 XBIASi       iotbi    iotai    vdd      0        sd2_bias
 XDIODEi      iotbi    iotbi    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA1's bias input
-XOTAi        sni      spi      opi      oni      vcmoi    iotai    loi      hii      hii      loi      vdd      0        sd2_ota2
+XOTAi        sni      spi      opi      oni      iotai    loi      hii      hii      loi      vdd      0        sd2_ota2
 XCMPi        xpi      xni      loi      qi       qbi      vdd      0        sd2_comparator
 
 * loop opened at the OTA output pins (differential) and at cmg (common mode)
@@ -56,8 +57,8 @@ XS4PNi       dpi      refni    loi      0        sd2_sw_refn
 XS2Pi        tpi      vcmii    loi      hii      vdd      0        sd2_sw_sum2
 XS3Pi        tpi      spi      hii      loi      vdd      0        sd2_sw_sum2
 XCS2Pi       tpi      bpi      cap_cmim w=7u l=7u m=6
-XCD2Pi       tpi      dpi      cap_cmim w=7u l=7u m=2
-XCI2Pi       spi      xpi      cap_cmim w=7u l=7u m=12
+XCD2Pi       tpi      dpi      cap_cmim w=7u l=7u m=1
+XCI2Pi       spi      xpi      cap_cmim w=7u l=7u m=24
 * wire loads, side p
 XWSPI        spi      0        cparasitic c=10f
 XWTPI        tpi      0        cparasitic c=8f
@@ -74,8 +75,8 @@ XS4NPi       dni      refpi    hii      vdd      sd2_sw_refp
 XS2Ni        tni      vcmii    loi      hii      vdd      0        sd2_sw_sum2
 XS3Ni        tni      sni      hii      loi      vdd      0        sd2_sw_sum2
 XCS2Ni       tni      bni      cap_cmim w=7u l=7u m=6
-XCD2Ni       tni      dni      cap_cmim w=7u l=7u m=2
-XCI2Ni       sni      xni      cap_cmim w=7u l=7u m=12
+XCD2Ni       tni      dni      cap_cmim w=7u l=7u m=1
+XCI2Ni       sni      xni      cap_cmim w=7u l=7u m=24
 * wire loads, side n
 XWSNI        sni      0        cparasitic c=10f
 XWTNI        tni      0        cparasitic c=8f
@@ -86,7 +87,7 @@ XWXNI        xni      0        cparasitic c=20f
 * operating point fixtures, shorts at DC and open above a few hertz
 LFSPI        spi      vcmii    1e9
 LFSNI        sni      vcmii    1e9
-ECMi         cmfxi    0        vol='v(xotai.vbr) + (v(opi) + v(oni))/2 - v(vcmoi)'
+ECMi         cmfxi    0        vol='v(xotai.vbr) + (v(opi) + v(oni))/2 - v(xotai.vcmo)'
 LCMi         cmfxi    xotai.cmfb 1e9
 
 * ----------------------------------------------------------------------------
@@ -111,7 +112,7 @@ RINNh        vin_sh   vinnh    100
 
 XBIASh       iotbh    iotah    vdd      0        sd2_bias
 XDIODEh      iotbh    iotbh    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA1's bias input
-XOTAh        snh      sph      oph      onh      vcmoh    iotah    hih      loh      loh      hih      vdd      0        sd2_ota2
+XOTAh        snh      sph      oph      onh      iotah    hih      loh      loh      hih      vdd      0        sd2_ota2
 XCMPh        xph      xnh      hih      qh       qbh      vdd      0        sd2_comparator
 
 * loop opened at the OTA output pins (differential) and at cmg (common mode)
@@ -133,8 +134,8 @@ XS4PNh       dph      refnh    loh      0        sd2_sw_refn
 XS2Ph        tph      vcmih    hih      loh      vdd      0        sd2_sw_sum2
 XS3Ph        tph      sph      loh      hih      vdd      0        sd2_sw_sum2
 XCS2Ph       tph      bph      cap_cmim w=7u l=7u m=6
-XCD2Ph       tph      dph      cap_cmim w=7u l=7u m=2
-XCI2Ph       sph      xph      cap_cmim w=7u l=7u m=12
+XCD2Ph       tph      dph      cap_cmim w=7u l=7u m=1
+XCI2Ph       sph      xph      cap_cmim w=7u l=7u m=24
 * wire loads, side p
 XWSPH        sph      0        cparasitic c=10f
 XWTPH        tph      0        cparasitic c=8f
@@ -151,8 +152,8 @@ XS4NPh       dnh      refph    hih      vdd      sd2_sw_refp
 XS2Nh        tnh      vcmih    hih      loh      vdd      0        sd2_sw_sum2
 XS3Nh        tnh      snh      loh      hih      vdd      0        sd2_sw_sum2
 XCS2Nh       tnh      bnh      cap_cmim w=7u l=7u m=6
-XCD2Nh       tnh      dnh      cap_cmim w=7u l=7u m=2
-XCI2Nh       snh      xnh      cap_cmim w=7u l=7u m=12
+XCD2Nh       tnh      dnh      cap_cmim w=7u l=7u m=1
+XCI2Nh       snh      xnh      cap_cmim w=7u l=7u m=24
 * wire loads, side n
 XWSNH        snh      0        cparasitic c=10f
 XWTNH        tnh      0        cparasitic c=8f
@@ -163,33 +164,31 @@ XWXNH        xnh      0        cparasitic c=20f
 * operating point fixtures, shorts at DC and open above a few hertz
 LFSPH        sph      vcmih    1e9
 LFSNH        snh      vcmih    1e9
-ECMh         cmfxh    0        vol='v(xotah.vbr) + (v(oph) + v(onh))/2 - v(vcmoh)'
+ECMh         cmfxh    0        vol='v(xotah.vbr) + (v(oph) + v(onh))/2 - v(xotah.vcmo)'
 LCMh         cmfxh    xotah.cmfb 1e9
 
 * ----------------------------------------------------------------------------
-* Open-loop copy for the DC gain, suffix g
+* Open-loop copy for the DC gain over the swing, suffix g
 * ----------------------------------------------------------------------------
 
-VCMg         vcmo_sg  0        0.6
+* A servo drives the input so that the differential output follows vset,
+* and the gain is the slope vod/vid along the sweep. VOFFg moves the output
+* common mode of the fixture by the clocked CMFB's tolerance.
+
 VCMIg        vcmi_sg  0        0.75
-VREFPg       refp_sg  0        0.9
-VREFNg       refn_sg  0        0.3
+RVCMIg       vcmi_sg  vcmig    100
 VHIg         hi_sg    0        {vdd}
 VLOg         lo_sg    0        0
-RVCMg        vcmo_sg  vcmog    100
-RVCMIg       vcmi_sg  vcmig    100
-RREFPg       refp_sg  refpg    100
-RREFNg       refn_sg  refng    100
 RHIg         hi_sg    hig      50
 RLOg         lo_sg    log      50
-VDPg         inpg     vcmig    dc 0 ac 0.5
-VDNg         inng     vcmig    dc 0 ac -0.5
+VSETg        setg     0        0
+VOFFg        offg     0        0
+EIPg         inpg     vcmig    vol='(v(setg) - v(opg) + v(ong))/2'
+EINg         inng     vcmig    vol='-(v(setg) - v(opg) + v(ong))/2'
 XBIASg       iotbg    iotag    vdd      0        sd2_bias
 XDIODEg      iotbg    iotbg    0        0        sg13_lv_nmos w=2u l=0.13u m=4
-XOTAg        inpg     inng     opg      ong      vcmog    iotag    log      hig      hig      log      vdd      0        sd2_ota2
-XCLPg        opg      vcmog    cap_cmim w=7u l=7u m=2
-XCLNg        ong      vcmog    cap_cmim w=7u l=7u m=2
-ECMg         cmfxg    0        vol='v(xotag.vbr) + (v(opg) + v(ong))/2 - v(vcmog)'
+XOTAg        inpg     inng     opg      ong      iotag    log      hig      hig      log      vdd      0        sd2_ota2
+ECMg         cmfxg    0        vol='v(xotag.vbr) + (v(opg) + v(ong))/2 - v(xotag.vcmo) - v(offg)'
 LCMg         cmfxg    xotag.cmfb 1e9
 
 * ----------------------------------------------------------------------------
@@ -202,10 +201,6 @@ LCMg         cmfxg    xotag.cmfb 1e9
 * its resistance at the corner.
 
 .control
-ac dec 10 1 100
-meas ac gain_db find vdb(opg) at=1
-alter @vdpg[acmag]=0
-alter @vdng[acmag]=0
 
 * differential loop
 alter @vtpi[acmag]=1
@@ -241,20 +236,20 @@ alter @ifii[acmag]=1
 alter @ifih[acmag]=1
 ac dec 40 1e3 1e10
 
-let tdi = -1/(1 - 1/(2*(ac2.vtpi#branch*ac3.v(opi) - ac2.v(opi)*ac3.vtpi#branch) + ac2.v(opi) + ac3.vtpi#branch))
+let tdi = -1/(1 - 1/(2*(ac1.vtpi#branch*ac2.v(opi) - ac1.v(opi)*ac2.vtpi#branch) + ac1.v(opi) + ac2.vtpi#branch))
 let ri = real(v(rrefi))
-let vxvi = (ac4.v(xotai.cmg) + ri)/ri
-let ixvi = ((ac4.v(xotai.cmfb) - ac4.v(xotai.cmg))/ri - 1)/ri
-let ixii = 1 + (ac5.v(xotai.cmfb) - ac5.v(xotai.cmg))/ri
-let tci = -1/(1 - 1/(2*(ixvi*ac5.v(xotai.cmg) - vxvi*ixii) + vxvi + ixii))
+let vxvi = (ac3.v(xotai.cmg) + ri)/ri
+let ixvi = ((ac3.v(xotai.cmfb) - ac3.v(xotai.cmg))/ri - 1)/ri
+let ixii = 1 + (ac4.v(xotai.cmfb) - ac4.v(xotai.cmg))/ri
+let tci = -1/(1 - 1/(2*(ixvi*ac4.v(xotai.cmg) - vxvi*ixii) + vxvi + ixii))
 let pdi = 180 + cph(tdi)*180/pi
 let pci = 180 + cph(tci)*180/pi
-let tdh = -1/(1 - 1/(2*(ac2.vtph#branch*ac3.v(oph) - ac2.v(oph)*ac3.vtph#branch) + ac2.v(oph) + ac3.vtph#branch))
+let tdh = -1/(1 - 1/(2*(ac1.vtph#branch*ac2.v(oph) - ac1.v(oph)*ac2.vtph#branch) + ac1.v(oph) + ac2.vtph#branch))
 let rh = real(v(rrefh))
-let vxvh = (ac4.v(xotah.cmg) + rh)/rh
-let ixvh = ((ac4.v(xotah.cmfb) - ac4.v(xotah.cmg))/rh - 1)/rh
-let ixih = 1 + (ac5.v(xotah.cmfb) - ac5.v(xotah.cmg))/rh
-let tch = -1/(1 - 1/(2*(ixvh*ac5.v(xotah.cmg) - vxvh*ixih) + vxvh + ixih))
+let vxvh = (ac3.v(xotah.cmg) + rh)/rh
+let ixvh = ((ac3.v(xotah.cmfb) - ac3.v(xotah.cmg))/rh - 1)/rh
+let ixih = 1 + (ac4.v(xotah.cmfb) - ac4.v(xotah.cmg))/rh
+let tch = -1/(1 - 1/(2*(ixvh*ac4.v(xotah.cmg) - vxvh*ixih) + vxvh + ixih))
 let pdh = 180 + cph(tdh)*180/pi
 let pch = 180 + cph(tch)*180/pi
 
@@ -278,6 +273,99 @@ print pm_deg cm_pm_deg ugf_mhz ugf_hold_mhz
 op
 let idd_ua = -i(vdd)/3*1e6
 print idd_ua
+
+* gain over the swing, output common mode at its target and 25 mV off
+save v(opg) v(ong) v(inpg) v(inng)
++ @n.xotag.xmbd.nsg13_lv_nmos[vds] @n.xotag.xmbd.nsg13_lv_nmos[vdss]
++ @n.xotag.xmtd.nsg13_lv_nmos[vds] @n.xotag.xmtd.nsg13_lv_nmos[vdss]
++ @n.xotag.xmb1d.nsg13_lv_nmos[vds] @n.xotag.xmb1d.nsg13_lv_nmos[vdss]
++ @n.xotag.xmb3d.nsg13_lv_nmos[vds] @n.xotag.xmb3d.nsg13_lv_nmos[vdss]
++ @n.xotag.xmb6d.nsg13_lv_nmos[vds] @n.xotag.xmb6d.nsg13_lv_nmos[vdss]
++ @n.xotag.xmb11d.nsg13_lv_nmos[vds] @n.xotag.xmb11d.nsg13_lv_nmos[vdss]
++ @n.xotag.xmb8d.nsg13_lv_nmos[vds] @n.xotag.xmb8d.nsg13_lv_nmos[vdss]
++ @n.xotag.xm1pd.nsg13_lv_nmos[vds] @n.xotag.xm1pd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm1nd.nsg13_lv_nmos[vds] @n.xotag.xm1nd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm4pd.nsg13_lv_nmos[vds] @n.xotag.xm4pd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm4nd.nsg13_lv_nmos[vds] @n.xotag.xm4nd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm5pd.nsg13_lv_nmos[vds] @n.xotag.xm5pd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm5nd.nsg13_lv_nmos[vds] @n.xotag.xm5nd.nsg13_lv_nmos[vdss]
++ @n.xotag.xmb2d.nsg13_lv_pmos[vds] @n.xotag.xmb2d.nsg13_lv_pmos[vdss]
++ @n.xotag.xmb4d.nsg13_lv_pmos[vds] @n.xotag.xmb4d.nsg13_lv_pmos[vdss]
++ @n.xotag.xmb5d.nsg13_lv_pmos[vds] @n.xotag.xmb5d.nsg13_lv_pmos[vdss]
++ @n.xotag.xmb7d.nsg13_lv_pmos[vds] @n.xotag.xmb7d.nsg13_lv_pmos[vdss]
++ @n.xotag.xm2pd.nsg13_lv_pmos[vds] @n.xotag.xm2pd.nsg13_lv_pmos[vdss]
++ @n.xotag.xm2nd.nsg13_lv_pmos[vds] @n.xotag.xm2nd.nsg13_lv_pmos[vdss]
++ @n.xotag.xm3pd.nsg13_lv_pmos[vds] @n.xotag.xm3pd.nsg13_lv_pmos[vdss]
++ @n.xotag.xm3nd.nsg13_lv_pmos[vds] @n.xotag.xm3nd.nsg13_lv_pmos[vdss]
+option reltol=1e-6 vntol=1e-9
+setplot const
+let swing = 0.16
+let gains = vector(3)
+let index = 0
+foreach offset -0.025 0.025 0
+  alter voffg dc=$offset
+  dc vsetg -0.22 0.22 0.005
+  let vod = v(opg) - v(ong)
+  let gain = db(deriv(vod)/deriv(v(inpg) - v(inng)))
+  let inside = abs(vod) le swing
+  let gains[index] = vecmin(gain*inside + 1000*(1 - inside))
+  let index = index + 1
+end
+let gain_db = vecmin(gains)
+
+* zero-swing gain and drain-source margins at the target common mode, the last sweep
+meas dc gain0_db find gain when vod=0
+* Smallest vds - vdsat over the drain-end devices along the sweep. XMB9 and
+* XMB10 are left out because they sit in triode by design.
+let margin = 1 + 0*vod
+let next = abs(@n.xotag.xmbd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmbd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmtd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmtd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb1d.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmb1d.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb3d.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmb3d.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb6d.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmb6d.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb11d.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmb11d.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb8d.nsg13_lv_nmos[vds]) - abs(@n.xotag.xmb8d.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm1pd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xm1pd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm1nd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xm1nd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm4pd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xm4pd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm4nd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xm4nd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm5pd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xm5pd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm5nd.nsg13_lv_nmos[vds]) - abs(@n.xotag.xm5nd.nsg13_lv_nmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb2d.nsg13_lv_pmos[vds]) - abs(@n.xotag.xmb2d.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb4d.nsg13_lv_pmos[vds]) - abs(@n.xotag.xmb4d.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb5d.nsg13_lv_pmos[vds]) - abs(@n.xotag.xmb5d.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmb7d.nsg13_lv_pmos[vds]) - abs(@n.xotag.xmb7d.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm2pd.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm2pd.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm2nd.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm2nd.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm3pd.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm3pd.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm3nd.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm3nd.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+meas dc margin_zero find margin when vod=0
+meas dc margin_low find margin when vod=-0.16
+meas dc margin_high find margin when vod=0.16
+let vds_margin0_mv = margin_zero*1e3
+let vds_margin_mv = min(margin_zero, min(margin_low, margin_high))*1e3
+print gain_db gain0_db vds_margin_mv vds_margin0_mv
 quit
 .endc
 

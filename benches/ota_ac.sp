@@ -34,7 +34,7 @@ RINNi        vin_si   vinni    100
 
 XBIASi       iotai    iotbi    vdd      0        sd2_bias
 XDIODEi      iotbi    iotbi    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA2's bias input
-XOTAi        sni      spi      opi      oni      vcmoi    iotai    loi      hii      hii      loi      vdd      0        sd2_ota
+XOTAi        sni      spi      opi      oni      iotai    loi      hii      hii      loi      vdd      0        sd2_ota
 
 * loop opened at the OTA output pins (differential) and at cmg (common mode)
 VTPi         opi      xpi      dc 0 ac 0
@@ -53,7 +53,7 @@ XS3Pi        tpi      spi      hii      loi      vdd      0        sd2_sw_sum
 XS4PPi       bpi      refpi    loi      vdd      sd2_sw_refp
 XS4PNi       bpi      refni    loi      0        sd2_sw_refn
 XCS1Pi       tpi      bpi      cap_cmim w=7u l=7u m=4
-XCI1Pi       spi      xpi      cap_cmim w=7u l=7u m=24
+XCI1Pi       spi      xpi      cap_cmim w=7u l=7u m=48
 * second integrator input, side p
 XS1PBi       xpi      cpi      loi      hii      vdd      0        sd2_sw_sig
 XS5PBi       cpi      vcmoi    hii      loi      vdd      0        sd2_sw_sig
@@ -76,7 +76,7 @@ XS3Ni        tni      sni      hii      loi      vdd      0        sd2_sw_sum
 XS4NNi       bni      refni    hii      0        sd2_sw_refn
 XS4NPi       bni      refpi    hii      vdd      sd2_sw_refp
 XCS1Ni       tni      bni      cap_cmim w=7u l=7u m=4
-XCI1Ni       sni      xni      cap_cmim w=7u l=7u m=24
+XCI1Ni       sni      xni      cap_cmim w=7u l=7u m=48
 * second integrator input, side n
 XS1NBi       xni      cni      loi      hii      vdd      0        sd2_sw_sig
 XS5NBi       cni      vcmoi    hii      loi      vdd      0        sd2_sw_sig
@@ -97,7 +97,7 @@ LFSPI        spi      vcmii    1e9
 LFSNI        sni      vcmii    1e9
 LFWPI        wpi      vcmii    1e9
 LFWNI        wni      vcmii    1e9
-ECMi         cmfxi    0        vol='v(xotai.vbr) + (v(opi) + v(oni))/2 - v(vcmoi)'
+ECMi         cmfxi    0        vol='v(xotai.vbr) + (v(opi) + v(oni))/2 - v(xotai.vcmo)'
 LCMi         cmfxi    xotai.cmfb 1e9
 
 * ----------------------------------------------------------------------------
@@ -122,7 +122,7 @@ RINNh        vin_sh   vinnh    100
 
 XBIASh       iotah    iotbh    vdd      0        sd2_bias
 XDIODEh      iotbh    iotbh    0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA2's bias input
-XOTAh        snh      sph      oph      onh      vcmoh    iotah    hih      loh      loh      hih      vdd      0        sd2_ota
+XOTAh        snh      sph      oph      onh      iotah    hih      loh      loh      hih      vdd      0        sd2_ota
 
 * loop opened at the OTA output pins (differential) and at cmg (common mode)
 VTPh         oph      xph      dc 0 ac 0
@@ -141,7 +141,7 @@ XS3Ph        tph      sph      loh      hih      vdd      0        sd2_sw_sum
 XS4PPh       bph      refph    hih      vdd      sd2_sw_refp
 XS4PNh       bph      refnh    loh      0        sd2_sw_refn
 XCS1Ph       tph      bph      cap_cmim w=7u l=7u m=4
-XCI1Ph       sph      xph      cap_cmim w=7u l=7u m=24
+XCI1Ph       sph      xph      cap_cmim w=7u l=7u m=48
 * second integrator input, side p
 XS1PBh       xph      cph      hih      loh      vdd      0        sd2_sw_sig
 XS5PBh       cph      vcmoh    loh      hih      vdd      0        sd2_sw_sig
@@ -164,7 +164,7 @@ XS3Nh        tnh      snh      loh      hih      vdd      0        sd2_sw_sum
 XS4NNh       bnh      refnh    loh      0        sd2_sw_refn
 XS4NPh       bnh      refph    hih      vdd      sd2_sw_refp
 XCS1Nh       tnh      bnh      cap_cmim w=7u l=7u m=4
-XCI1Nh       snh      xnh      cap_cmim w=7u l=7u m=24
+XCI1Nh       snh      xnh      cap_cmim w=7u l=7u m=48
 * second integrator input, side n
 XS1NBh       xnh      cnh      hih      loh      vdd      0        sd2_sw_sig
 XS5NBh       cnh      vcmoh    loh      hih      vdd      0        sd2_sw_sig
@@ -185,33 +185,31 @@ LFSPH        sph      vcmih    1e9
 LFSNH        snh      vcmih    1e9
 LFWPH        wph      vcmih    1e9
 LFWNH        wnh      vcmih    1e9
-ECMh         cmfxh    0        vol='v(xotah.vbr) + (v(oph) + v(onh))/2 - v(vcmoh)'
+ECMh         cmfxh    0        vol='v(xotah.vbr) + (v(oph) + v(onh))/2 - v(xotah.vcmo)'
 LCMh         cmfxh    xotah.cmfb 1e9
 
 * ----------------------------------------------------------------------------
-* Open-loop copy for the DC gain, suffix g
+* Open-loop copy for the DC gain over the swing, suffix g
 * ----------------------------------------------------------------------------
 
-VCMg         vcmo_sg  0        0.6
+* A servo drives the input so that the differential output follows vset,
+* and the gain is the slope vod/vid along the sweep. VOFFg moves the output
+* common mode of the fixture by the clocked CMFB's tolerance.
+
 VCMIg        vcmi_sg  0        0.75
-VREFPg       refp_sg  0        0.9
-VREFNg       refn_sg  0        0.3
+RVCMIg       vcmi_sg  vcmig    100
 VHIg         hi_sg    0        {vdd}
 VLOg         lo_sg    0        0
-RVCMg        vcmo_sg  vcmog    100
-RVCMIg       vcmi_sg  vcmig    100
-RREFPg       refp_sg  refpg    100
-RREFNg       refn_sg  refng    100
 RHIg         hi_sg    hig      50
 RLOg         lo_sg    log      50
-VDPg         inpg     vcmig    dc 0 ac 0.5
-VDNg         inng     vcmig    dc 0 ac -0.5
+VSETg        setg     0        0
+VOFFg        offg     0        0
+EIPg         inpg     vcmig    vol='(v(setg) - v(opg) + v(ong))/2'
+EINg         inng     vcmig    vol='-(v(setg) - v(opg) + v(ong))/2'
 XBIASg       iotag    iotbg    vdd      0        sd2_bias
 XDIODEg      iotbg    iotbg    0        0        sg13_lv_nmos w=2u l=0.13u m=4
-XOTAg        inpg     inng     opg      ong      vcmog    iotag    log      hig      hig      log      vdd      0        sd2_ota
-XCLPg        opg      vcmog    cap_cmim w=7u l=7u m=6
-XCLNg        ong      vcmog    cap_cmim w=7u l=7u m=6
-ECMg         cmfxg    0        vol='v(xotag.vbr) + (v(opg) + v(ong))/2 - v(vcmog)'
+XOTAg        inpg     inng     opg      ong      iotag    log      hig      hig      log      vdd      0        sd2_ota
+ECMg         cmfxg    0        vol='v(xotag.vbr) + (v(opg) + v(ong))/2 - v(xotag.vcmo) - v(offg)'
 LCMg         cmfxg    xotag.cmfb 1e9
 
 * ----------------------------------------------------------------------------
@@ -224,10 +222,6 @@ LCMg         cmfxg    xotag.cmfb 1e9
 * its resistance at the corner.
 
 .control
-ac dec 10 1 100
-meas ac gain_db find vdb(opg) at=1
-alter @vdpg[acmag]=0
-alter @vdng[acmag]=0
 
 * differential loop
 alter @vtpi[acmag]=1
@@ -263,20 +257,20 @@ alter @ifii[acmag]=1
 alter @ifih[acmag]=1
 ac dec 40 1e3 1e10
 
-let tdi = -1/(1 - 1/(2*(ac2.vtpi#branch*ac3.v(opi) - ac2.v(opi)*ac3.vtpi#branch) + ac2.v(opi) + ac3.vtpi#branch))
+let tdi = -1/(1 - 1/(2*(ac1.vtpi#branch*ac2.v(opi) - ac1.v(opi)*ac2.vtpi#branch) + ac1.v(opi) + ac2.vtpi#branch))
 let ri = real(v(rrefi))
-let vxvi = (ac4.v(xotai.cmg) + ri)/ri
-let ixvi = ((ac4.v(xotai.cmfb) - ac4.v(xotai.cmg))/ri - 1)/ri
-let ixii = 1 + (ac5.v(xotai.cmfb) - ac5.v(xotai.cmg))/ri
-let tci = -1/(1 - 1/(2*(ixvi*ac5.v(xotai.cmg) - vxvi*ixii) + vxvi + ixii))
+let vxvi = (ac3.v(xotai.cmg) + ri)/ri
+let ixvi = ((ac3.v(xotai.cmfb) - ac3.v(xotai.cmg))/ri - 1)/ri
+let ixii = 1 + (ac4.v(xotai.cmfb) - ac4.v(xotai.cmg))/ri
+let tci = -1/(1 - 1/(2*(ixvi*ac4.v(xotai.cmg) - vxvi*ixii) + vxvi + ixii))
 let pdi = 180 + cph(tdi)*180/pi
 let pci = 180 + cph(tci)*180/pi
-let tdh = -1/(1 - 1/(2*(ac2.vtph#branch*ac3.v(oph) - ac2.v(oph)*ac3.vtph#branch) + ac2.v(oph) + ac3.vtph#branch))
+let tdh = -1/(1 - 1/(2*(ac1.vtph#branch*ac2.v(oph) - ac1.v(oph)*ac2.vtph#branch) + ac1.v(oph) + ac2.vtph#branch))
 let rh = real(v(rrefh))
-let vxvh = (ac4.v(xotah.cmg) + rh)/rh
-let ixvh = ((ac4.v(xotah.cmfb) - ac4.v(xotah.cmg))/rh - 1)/rh
-let ixih = 1 + (ac5.v(xotah.cmfb) - ac5.v(xotah.cmg))/rh
-let tch = -1/(1 - 1/(2*(ixvh*ac5.v(xotah.cmg) - vxvh*ixih) + vxvh + ixih))
+let vxvh = (ac3.v(xotah.cmg) + rh)/rh
+let ixvh = ((ac3.v(xotah.cmfb) - ac3.v(xotah.cmg))/rh - 1)/rh
+let ixih = 1 + (ac4.v(xotah.cmfb) - ac4.v(xotah.cmg))/rh
+let tch = -1/(1 - 1/(2*(ixvh*ac4.v(xotah.cmg) - vxvh*ixih) + vxvh + ixih))
 let pdh = 180 + cph(tdh)*180/pi
 let pch = 180 + cph(tch)*180/pi
 
@@ -293,6 +287,7 @@ let cm_pm_deg = min(cm_pm_int_deg, cm_pm_hold_deg)
 let ugf_mhz = fu_int/1e6
 let ugf_hold_mhz = fu_hold/1e6
 print pm_deg cm_pm_deg ugf_mhz ugf_hold_mhz
+
 * For the datasheet (sd2/datasheet.py), after every figure above:
 * loop_gain.txt in the run's folder, the differential loop gains (complex)
 * and their phases of both states; then one operating point, whose supply
@@ -301,6 +296,64 @@ print pm_deg cm_pm_deg ugf_mhz ugf_hold_mhz
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt tdi tdh pdi pdh
+* gain over the swing, output common mode at its target and 25 mV off
+save v(opg) v(ong) v(inpg) v(inng)
++ @n.xotag.xm1pd_1.nsg13_lv_nmos[vds] @n.xotag.xm1pd_1.nsg13_lv_nmos[vdss]
++ @n.xotag.xm2pd_1.nsg13_lv_pmos[vds] @n.xotag.xm2pd_1.nsg13_lv_pmos[vdss]
++ @n.xotag.xm2nd_1.nsg13_lv_pmos[vds] @n.xotag.xm2nd_1.nsg13_lv_pmos[vdss]
++ @n.xotag.xm3pd.nsg13_lv_pmos[vds] @n.xotag.xm3pd.nsg13_lv_pmos[vdss]
++ @n.xotag.xm3nd.nsg13_lv_pmos[vds] @n.xotag.xm3nd.nsg13_lv_pmos[vdss]
++ @n.xotag.xm4pd.nsg13_lv_nmos[vds] @n.xotag.xm4pd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm4nd.nsg13_lv_nmos[vds] @n.xotag.xm4nd.nsg13_lv_nmos[vdss]
++ @n.xotag.xm5pd_1.nsg13_lv_nmos[vds] @n.xotag.xm5pd_1.nsg13_lv_nmos[vdss]
++ @n.xotag.xm5nd_1.nsg13_lv_nmos[vds] @n.xotag.xm5nd_1.nsg13_lv_nmos[vdss]
++ @n.xotag.xmtd.nsg13_lv_nmos[vds] @n.xotag.xmtd.nsg13_lv_nmos[vdss]
+option reltol=1e-6 vntol=1e-9
+set lowest = 1000
+foreach offset -0.025 0.025 0
+  alter voffg dc=$offset
+  dc vsetg -0.26 0.26 0.005
+  let vod = v(opg) - v(ong)
+  let gain = db(deriv(vod)/deriv(v(inpg) - v(inng)))
+  let inside = abs(vod) le 0.2
+  let lowest_here = min($lowest, vecmin(gain*inside + 1000*(1 - inside)))
+  set lowest = "$&lowest_here"
+end
+let gain_db = $lowest
+
+* zero-swing gain and drain-source margins at the target common mode, the last sweep
+meas dc gain0_db find gain when vod=0
+* smallest vds - vdsat over the drain-end devices along the sweep
+let margin = 1 + 0*vod
+let next = abs(@n.xotag.xm1pd_1.nsg13_lv_nmos[vds]) - @n.xotag.xm1pd_1.nsg13_lv_nmos[vdss]
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm4pd.nsg13_lv_nmos[vds]) - @n.xotag.xm4pd.nsg13_lv_nmos[vdss]
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm4nd.nsg13_lv_nmos[vds]) - @n.xotag.xm4nd.nsg13_lv_nmos[vdss]
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm5pd_1.nsg13_lv_nmos[vds]) - @n.xotag.xm5pd_1.nsg13_lv_nmos[vdss]
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm5nd_1.nsg13_lv_nmos[vds]) - @n.xotag.xm5nd_1.nsg13_lv_nmos[vdss]
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xmtd.nsg13_lv_nmos[vds]) - @n.xotag.xmtd.nsg13_lv_nmos[vdss]
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm2pd_1.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm2pd_1.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm2nd_1.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm2nd_1.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm3pd.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm3pd.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+let next = abs(@n.xotag.xm3nd.nsg13_lv_pmos[vds]) - abs(@n.xotag.xm3nd.nsg13_lv_pmos[vdss])
+let margin = (margin lt next)*margin + (margin ge next)*next
+meas dc margin_zero find margin when vod=0
+meas dc margin_low find margin when vod=-0.2
+meas dc margin_high find margin when vod=0.2
+let vds_margin0_mv = margin_zero*1e3
+let vds_margin_mv = min(margin_zero, min(margin_low, margin_high))*1e3
+print gain_db gain0_db vds_margin_mv vds_margin0_mv
+option reltol=1e-4 vntol=1e-6
+delete all
+
 op
 let idd_ua = -i(vdd)/3*1e6
 print idd_ua

@@ -30,14 +30,14 @@ RINP         inp_s    inp      100
 RINN         vcmi     inn      100
 XBIAS        iota     iotb     vdd      0        sd2_bias
 XDIODE       iotb     iotb     0        0        sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA2's bias input
-XOTA         inp      inn      outp     outn     vcm      iota     lo       hi       hi       lo       vdd      0        sd2_ota
+XOTA         inp      inn      outp     outn     iota     lo       hi       hi       lo       vdd      0        sd2_ota
 XCLP         outp     vcm      cap_cmim w=7u l=7u m=6
 XCLN         outn     vcm      cap_cmim w=7u l=7u m=6
 XWOP         outp     0        cparasitic c=20f
 XWON         outn     0        cparasitic c=20f
 
 * CMFB operating point fixture, a short at DC and open in the analysis band
-ECM          cmfx     0        vol='v(xota.vbr) + (v(outp) + v(outn))/2 - v(vcm)'
+ECM          cmfx     0        vol='v(xota.vbr) + (v(outp) + v(outn))/2 - v(xota.vcmo)'
 LCM          cmfx     xota.cmfb 1e9
 
 * ----------------------------------------------------------------------------

@@ -45,7 +45,7 @@ XOTA2BIAS iota2 iota2 vss vss sg13_lv_nmos w=2u l=0.13u m=4  $ stands for OTA2's
 * Integrator
 * ----------------------------------------------------------------------------
 
-XINT1 vinp vinn refp refn vcm vcmi x1p x1n iota1
+XINT1 vinp vinn refp refn vcmi x1p x1n iota1
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int1
 .include include/phase_loads.sp
 
@@ -67,7 +67,7 @@ let t0 = (first + 1)*tclk - 1n
 let t1 = (first + span + 1)*tclk - 1n
 meas tran x0 find xd at=$&t0
 meas tran x1 find xd at=$&t1
-let offset_mv = (x1 - x0)/span*24/4*1e3
+let offset_mv = (x1 - x0)/span*48/4*1e3
 print offset_mv
 quit
 .endc

@@ -2,7 +2,7 @@
 * sd2_int1.sp  first integrator, bottom-plate sampled, with OTA1
 * ============================================================================
 
-.subckt sd2_int1 vinp vinn refp refn vcm vcmi x1p x1n iota
+.subckt sd2_int1 vinp vinn refp refn vcmi x1p x1n iota
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss
 
 * ----------------------------------------------------------------------------
@@ -44,7 +44,7 @@ XCS1N_3 tn bn cap_cmim w=7u l=7u
 XCS1N_4 tn bn cap_cmim w=7u l=7u
 
 * ----------------------------------------------------------------------------
-* Ci1, 24 Cu per side
+* Ci1, 48 Cu per side
 * ----------------------------------------------------------------------------
 
 XCI1P_1 sp x1p cap_cmim w=7u l=7u  $ top plate on the summing node
@@ -71,6 +71,30 @@ XCI1P_21 sp x1p cap_cmim w=7u l=7u
 XCI1P_22 sp x1p cap_cmim w=7u l=7u
 XCI1P_23 sp x1p cap_cmim w=7u l=7u
 XCI1P_24 sp x1p cap_cmim w=7u l=7u
+XCI1P_25 sp x1p cap_cmim w=7u l=7u
+XCI1P_26 sp x1p cap_cmim w=7u l=7u
+XCI1P_27 sp x1p cap_cmim w=7u l=7u
+XCI1P_28 sp x1p cap_cmim w=7u l=7u
+XCI1P_29 sp x1p cap_cmim w=7u l=7u
+XCI1P_30 sp x1p cap_cmim w=7u l=7u
+XCI1P_31 sp x1p cap_cmim w=7u l=7u
+XCI1P_32 sp x1p cap_cmim w=7u l=7u
+XCI1P_33 sp x1p cap_cmim w=7u l=7u
+XCI1P_34 sp x1p cap_cmim w=7u l=7u
+XCI1P_35 sp x1p cap_cmim w=7u l=7u
+XCI1P_36 sp x1p cap_cmim w=7u l=7u
+XCI1P_37 sp x1p cap_cmim w=7u l=7u
+XCI1P_38 sp x1p cap_cmim w=7u l=7u
+XCI1P_39 sp x1p cap_cmim w=7u l=7u
+XCI1P_40 sp x1p cap_cmim w=7u l=7u
+XCI1P_41 sp x1p cap_cmim w=7u l=7u
+XCI1P_42 sp x1p cap_cmim w=7u l=7u
+XCI1P_43 sp x1p cap_cmim w=7u l=7u
+XCI1P_44 sp x1p cap_cmim w=7u l=7u
+XCI1P_45 sp x1p cap_cmim w=7u l=7u
+XCI1P_46 sp x1p cap_cmim w=7u l=7u
+XCI1P_47 sp x1p cap_cmim w=7u l=7u
+XCI1P_48 sp x1p cap_cmim w=7u l=7u
 XCI1N_1 sn x1n cap_cmim w=7u l=7u  $ top plate on the summing node
 XCI1N_2 sn x1n cap_cmim w=7u l=7u
 XCI1N_3 sn x1n cap_cmim w=7u l=7u
@@ -95,12 +119,36 @@ XCI1N_21 sn x1n cap_cmim w=7u l=7u
 XCI1N_22 sn x1n cap_cmim w=7u l=7u
 XCI1N_23 sn x1n cap_cmim w=7u l=7u
 XCI1N_24 sn x1n cap_cmim w=7u l=7u
+XCI1N_25 sn x1n cap_cmim w=7u l=7u
+XCI1N_26 sn x1n cap_cmim w=7u l=7u
+XCI1N_27 sn x1n cap_cmim w=7u l=7u
+XCI1N_28 sn x1n cap_cmim w=7u l=7u
+XCI1N_29 sn x1n cap_cmim w=7u l=7u
+XCI1N_30 sn x1n cap_cmim w=7u l=7u
+XCI1N_31 sn x1n cap_cmim w=7u l=7u
+XCI1N_32 sn x1n cap_cmim w=7u l=7u
+XCI1N_33 sn x1n cap_cmim w=7u l=7u
+XCI1N_34 sn x1n cap_cmim w=7u l=7u
+XCI1N_35 sn x1n cap_cmim w=7u l=7u
+XCI1N_36 sn x1n cap_cmim w=7u l=7u
+XCI1N_37 sn x1n cap_cmim w=7u l=7u
+XCI1N_38 sn x1n cap_cmim w=7u l=7u
+XCI1N_39 sn x1n cap_cmim w=7u l=7u
+XCI1N_40 sn x1n cap_cmim w=7u l=7u
+XCI1N_41 sn x1n cap_cmim w=7u l=7u
+XCI1N_42 sn x1n cap_cmim w=7u l=7u
+XCI1N_43 sn x1n cap_cmim w=7u l=7u
+XCI1N_44 sn x1n cap_cmim w=7u l=7u
+XCI1N_45 sn x1n cap_cmim w=7u l=7u
+XCI1N_46 sn x1n cap_cmim w=7u l=7u
+XCI1N_47 sn x1n cap_cmim w=7u l=7u
+XCI1N_48 sn x1n cap_cmim w=7u l=7u
 
 * ----------------------------------------------------------------------------
 * OTA1
 * ----------------------------------------------------------------------------
 
-XOTA sn sp x1p x1n vcm iota phi1d phi1db phi2 phi2b vdd vss sd2_ota
+XOTA sn sp x1p x1n iota phi1d phi1db phi2 phi2b vdd vss sd2_ota
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -35,25 +35,23 @@ XS3P tp sp phi2 phi2b vdd vss sd2_sw_sum2
 XS3N tn sn phi2 phi2b vdd vss sd2_sw_sum2
 
 * ----------------------------------------------------------------------------
-* Cs2 6 Cu, Cd2 2 Cu, Ci2 12 Cu per side
+* Cs2 6 Cu, Cd2 1 Cu, Ci2 24 Cu per side
 * ----------------------------------------------------------------------------
 
-XCS2P_1 tp bp cap_cmim w=7u l=7u  $ a2 = 6/12
+XCS2P_1 tp bp cap_cmim w=7u l=7u  $ a2 = 6/24
 XCS2P_2 tp bp cap_cmim w=7u l=7u
 XCS2P_3 tp bp cap_cmim w=7u l=7u
 XCS2P_4 tp bp cap_cmim w=7u l=7u
 XCS2P_5 tp bp cap_cmim w=7u l=7u
 XCS2P_6 tp bp cap_cmim w=7u l=7u
-XCS2N_1 tn bn cap_cmim w=7u l=7u  $ a2 = 6/12
+XCS2N_1 tn bn cap_cmim w=7u l=7u  $ a2 = 6/24
 XCS2N_2 tn bn cap_cmim w=7u l=7u
 XCS2N_3 tn bn cap_cmim w=7u l=7u
 XCS2N_4 tn bn cap_cmim w=7u l=7u
 XCS2N_5 tn bn cap_cmim w=7u l=7u
 XCS2N_6 tn bn cap_cmim w=7u l=7u
-XCD2P_1 tp dacp cap_cmim w=7u l=7u  $ b2 = 2/12
-XCD2P_2 tp dacp cap_cmim w=7u l=7u
-XCD2N_1 tn dacn cap_cmim w=7u l=7u  $ b2 = 2/12
-XCD2N_2 tn dacn cap_cmim w=7u l=7u
+XCD2P_1 tp dacp cap_cmim w=7u l=7u  $ b2 = 1/24
+XCD2N_1 tn dacn cap_cmim w=7u l=7u  $ b2 = 1/24
 XCI2P_1 sp x2p cap_cmim w=7u l=7u  $ top plate on the summing node
 XCI2P_2 sp x2p cap_cmim w=7u l=7u
 XCI2P_3 sp x2p cap_cmim w=7u l=7u
@@ -66,6 +64,18 @@ XCI2P_9 sp x2p cap_cmim w=7u l=7u
 XCI2P_10 sp x2p cap_cmim w=7u l=7u
 XCI2P_11 sp x2p cap_cmim w=7u l=7u
 XCI2P_12 sp x2p cap_cmim w=7u l=7u
+XCI2P_13 sp x2p cap_cmim w=7u l=7u
+XCI2P_14 sp x2p cap_cmim w=7u l=7u
+XCI2P_15 sp x2p cap_cmim w=7u l=7u
+XCI2P_16 sp x2p cap_cmim w=7u l=7u
+XCI2P_17 sp x2p cap_cmim w=7u l=7u
+XCI2P_18 sp x2p cap_cmim w=7u l=7u
+XCI2P_19 sp x2p cap_cmim w=7u l=7u
+XCI2P_20 sp x2p cap_cmim w=7u l=7u
+XCI2P_21 sp x2p cap_cmim w=7u l=7u
+XCI2P_22 sp x2p cap_cmim w=7u l=7u
+XCI2P_23 sp x2p cap_cmim w=7u l=7u
+XCI2P_24 sp x2p cap_cmim w=7u l=7u
 XCI2N_1 sn x2n cap_cmim w=7u l=7u  $ top plate on the summing node
 XCI2N_2 sn x2n cap_cmim w=7u l=7u
 XCI2N_3 sn x2n cap_cmim w=7u l=7u
@@ -78,12 +88,24 @@ XCI2N_9 sn x2n cap_cmim w=7u l=7u
 XCI2N_10 sn x2n cap_cmim w=7u l=7u
 XCI2N_11 sn x2n cap_cmim w=7u l=7u
 XCI2N_12 sn x2n cap_cmim w=7u l=7u
+XCI2N_13 sn x2n cap_cmim w=7u l=7u
+XCI2N_14 sn x2n cap_cmim w=7u l=7u
+XCI2N_15 sn x2n cap_cmim w=7u l=7u
+XCI2N_16 sn x2n cap_cmim w=7u l=7u
+XCI2N_17 sn x2n cap_cmim w=7u l=7u
+XCI2N_18 sn x2n cap_cmim w=7u l=7u
+XCI2N_19 sn x2n cap_cmim w=7u l=7u
+XCI2N_20 sn x2n cap_cmim w=7u l=7u
+XCI2N_21 sn x2n cap_cmim w=7u l=7u
+XCI2N_22 sn x2n cap_cmim w=7u l=7u
+XCI2N_23 sn x2n cap_cmim w=7u l=7u
+XCI2N_24 sn x2n cap_cmim w=7u l=7u
 
 * ----------------------------------------------------------------------------
 * OTA2, half current
 * ----------------------------------------------------------------------------
 
-XOTA sn sp x2p x2n vcm iota phi1d phi1db phi2 phi2b vdd vss sd2_ota2
+XOTA sn sp x2p x2n iota phi1d phi1db phi2 phi2b vdd vss sd2_ota2
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -18,7 +18,7 @@ XCLK clk rst_n q phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb
 * Loop filter
 * ----------------------------------------------------------------------------
 
-XINT1 vinp vinn refp refn vcm vcmi x1p x1n iota1
+XINT1 vinp vinn refp refn vcmi x1p x1n iota1
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int1
 XINT2 x1p x1n refp refn vcm vcmi x2p x2n iota2
 + phi1e phi1eb phi1d phi1db phi2 phi2b phi2d phi2db dp dpb dn dnb vdd vss sd2_int2

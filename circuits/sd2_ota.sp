@@ -6,7 +6,7 @@
 * one w and l shift per instance whatever its m, so slicing the pair, the
 * folding sources and the sinks averages that shift down.
 
-.subckt sd2_ota inp inn outp outn vcm ibias p1 p1b p2 p2b vdd vss
+.subckt sd2_ota inp inn outp outn ibias p1 p1b p2 p2b vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias network, all from the ibias current
@@ -22,38 +22,49 @@ XMB1S     b1m    ibias  vss    vss  sg13_lv_nmos w=2.0u l=0.13u m=1
 XMB3D     vcp    ibias  b3m    vss  sg13_lv_nmos w=2.0u l=0.13u m=2  $ 10 uA into the PMOS cascode bias
 XMB3S     b3m    ibias  vss    vss  sg13_lv_nmos w=2.0u l=0.13u m=1
 
-* folding replica, 1/18 of one folding source with its resistor
-XRB_1     vdd    vbpr1  vss  rppd w=1u l=3.0u b=0  $ six units in series, 18 times the folding resistor
-XRB_2     vbpr1  vbpr2  vss  rppd w=1u l=3.0u b=0
-XRB_3     vbpr2  vbpr3  vss  rppd w=1u l=3.0u b=0
-XRB_4     vbpr3  vbpr4  vss  rppd w=1u l=3.0u b=0
-XRB_5     vbpr4  vbpr5  vss  rppd w=1u l=3.0u b=0
-XRB_6     vbpr5  vbpr   vss  rppd w=1u l=3.0u b=0
-XMB2D     vbp    vbp    b2m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=8  $ TAT 8/6 of 2 um, a third of one folding slice, with 18 times its resistor
+* folding replica, 1/18 of one folding side with its resistor
+XRB       vdd    vbpr   vss  rppd w=1u l=18u b=0  $ 18 times the folding resistor
+XMB2D     vbp    vbp    b2m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=8  $ TAT 8/6 of 2 um, a third of one folding slice
 XMB2S     b2m    vbp    vbpr   vdd  sg13_lv_pmos w=2.0u l=0.13u m=6
 
-* PMOS cascode bias
-XRC       vdd    vcpr   vss  rppd w=0.5u l=54u b=0  $ about 28 kohm, 0.28 V at 10 uA: the folding source keeps 0.17 to 0.26 V over the corners
-XMB4D     vcp    vcp    b4m    vdd  sg13_lv_pmos w=3.0u l=0.13u m=4  $ TAT 4/3, the cascode's current density, so its Vsg tracks XM3's
-XMB4S     b4m    vcp    vcpr   vdd  sg13_lv_pmos w=3.0u l=0.13u m=3
+* PMOS cascode bias, stacked replica
+* The folding replica XMB9 shares its gate with the cascode replica XMB4, so
+* it sits in triode at a drop that scales with the overdrive. The folding
+* source then keeps its vdsat plus about 40 to 60 mV over the corners.
+XRC       vdd    vcpr   vss  rppd w=1u l=18u b=0  $ same drop as the folding resistor
+XMB9D     vcpb   vcp    b9m    vdd  sg13_lv_pmos w=3.0u l=0.13u m=2  $ TAT 2/1, folding-source unit
+XMB9S     b9m    vcp    vcpr   vdd  sg13_lv_pmos w=3.0u l=0.13u m=1
+XMB4D     vcp    vcp    b4m    vdd  sg13_lv_pmos w=0.5u l=0.13u m=2  $ TAT 2/1, cascode unit at a higher density
+XMB4S     b4m    vcp    vcpb   vdd  sg13_lv_pmos w=0.5u l=0.13u m=1
 
-* NMOS cascode bias
+* NMOS cascode bias, stacked replica
 XMB5D     vcn    vbp    b5m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=4  $ 10 uA from the folding replica gate
 XMB5S     b5m    vbp    vdd    vdd  sg13_lv_pmos w=2.0u l=0.13u m=2
-XMB6D     vcn    vcn    b6m    vss  sg13_lv_nmos w=0.3u l=0.13u m=2  $ narrow diode, sets the sink Vds with XRN
-XMB6S     b6m    vcn    vcnr   vss  sg13_lv_nmos w=0.3u l=0.13u m=1
-XRN       vcnr   vss    vss  rppd w=0.5u l=17u b=0  $ about 8.8 kohm; the I R drop tracks the constant-gm bias
+XMB6D     vcn    vcn    b6m    vss  sg13_lv_nmos w=0.35u l=0.13u m=2  $ TAT 2/1, cascode unit at a higher density
+XMB6S     b6m    vcn    vcnb   vss  sg13_lv_nmos w=0.35u l=0.13u m=1
+XMB10D    vcnb   vcn    b10m   vss  sg13_lv_nmos w=0.7u l=0.13u m=2  $ TAT 2/1, sink unit in triode, sets the sink's vds
+XMB10S    b10m   vcn    vcnr   vss  sg13_lv_nmos w=0.7u l=0.13u m=1
+XRN       vcnr   vss    vss  rppd w=1u l=20u b=0  $ same drop as the sink resistor
 
-* CMFB reference, 1/10 of one sink with its resistor
-XMB7D     vbr    vbp    b7m    vdd  sg13_lv_pmos w=2.0u l=0.13u m=4  $ 10 uA
-XMB7S     b7m    vbp    vdd    vdd  sg13_lv_pmos w=2.0u l=0.13u m=2
-XMB8D     vbr    vbr    b8m    vss  sg13_lv_nmos w=2.0u l=0.13u m=4  $ one sink slice
-XMB8S     b8m    vbr    vbrr   vss  sg13_lv_nmos w=2.0u l=0.13u m=2
-XRR_1     vbrr   vbrr1  vss  rppd w=1u l=4.0u b=0  $ five units in series, 10 times the sink resistor
-XRR_2     vbrr1  vbrr2  vss  rppd w=1u l=4.0u b=0
-XRR_3     vbrr2  vbrr3  vss  rppd w=1u l=4.0u b=0
-XRR_4     vbrr3  vbrr4  vss  rppd w=1u l=4.0u b=0
-XRR_5     vbrr4  vss    vss  rppd w=1u l=4.0u b=0
+* CMFB reference, 1/18 of the sinks at the branch current
+* The branch current is the folding current less half the tail, so the
+* replica takes the same difference: a folding replica with its resistor
+* sources 1/18 of one folding side and a mirror sinks 1/36 of the tail.
+XRF       vdd    vfr    vss  rppd w=1u l=18u b=0
+XMB7D     vbr    vbp    b7m    vdd  sg13_lv_pmos w=1.8u l=0.13u m=8  $ XMB2 less 10%, for its 0.15 V more drain voltage
+XMB7S     b7m    vbp    vfr    vdd  sg13_lv_pmos w=1.8u l=0.13u m=6
+XMB11D    vbr    ibias  b11m   vss  sg13_lv_nmos w=1.08u l=0.13u m=2  $ 1/36 of the tail; 1.08 um makes up the narrow unit's loss
+XMB11S    b11m   ibias  vss    vss  sg13_lv_nmos w=1.08u l=0.13u m=1
+XMB8D     vbr    vbr    b8m    vss  sg13_lv_nmos w=2.2u l=0.13u m=2  $ 1/18 of the sinks, as the replica currents
+XMB8S     b8m    vbr    vbrr   vss  sg13_lv_nmos w=2.2u l=0.13u m=1
+XRR       vbrr   vss    vss  rppd w=1u l=36u b=0  $ 18 times the sink resistor
+
+* output common-mode reference, vdd/2
+* The headroom above and below the outputs both scale with the supply, so
+* the outputs sit at vdd/2 rather than at vcm (0.54 V at 1.08 V).
+XRM1      vdd    vcmo   vss  rppd w=0.5u l=96u b=0  $ about 50 kohm each, 12 uA
+XRM2      vcmo   vss    vss  rppd w=0.5u l=96u b=0
+XCM       vcmo   vss    cap_cmim w=3.1u l=3.1u m=10  $ holds vcmo against the C2 switches' charge
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
@@ -202,16 +213,16 @@ XC2P      c2tp   c2bp   cap_cmim w=3.1u l=3.1u       $ C2, one Cc
 XC2N      c2tn   c2bn   cap_cmim w=3.1u l=3.1u
 XRG       cmfb   cmg    vss  rppd w=1u l=1u b=0      $ about 330 ohm, pole near 2 GHz
 
-XSAPN     c2tp   p1     vcm    vss  sg13_lv_nmos w=0.5u l=0.2u  $ switches load only 15 fF, L 0.2 um
-XSAPP     c2tp   p1b    vcm    vdd  sg13_lv_pmos w=1u l=0.2u
+XSAPN     c2tp   p1     vcmo   vss  sg13_lv_nmos w=0.5u l=0.2u  $ switches load only 15 fF, L 0.2 um
+XSAPP     c2tp   p1b    vcmo   vdd  sg13_lv_pmos w=1u l=0.2u
 XSBPN     c2bp   p1     vbr    vss  sg13_lv_nmos w=0.5u l=0.2u
 XSBPP     c2bp   p1b    vbr    vdd  sg13_lv_pmos w=1u l=0.2u
 XSCPN     c2tp   p2     outp   vss  sg13_lv_nmos w=0.5u l=0.2u
 XSCPP     c2tp   p2b    outp   vdd  sg13_lv_pmos w=1u l=0.2u
 XSDPN     c2bp   p2     cmfb   vss  sg13_lv_nmos w=0.5u l=0.2u
 XSDPP     c2bp   p2b    cmfb   vdd  sg13_lv_pmos w=1u l=0.2u
-XSANN     c2tn   p1     vcm    vss  sg13_lv_nmos w=0.5u l=0.2u  $ switches load only 15 fF, L 0.2 um
-XSANP     c2tn   p1b    vcm    vdd  sg13_lv_pmos w=1u l=0.2u
+XSANN     c2tn   p1     vcmo   vss  sg13_lv_nmos w=0.5u l=0.2u  $ switches load only 15 fF, L 0.2 um
+XSANP     c2tn   p1b    vcmo   vdd  sg13_lv_pmos w=1u l=0.2u
 XSBNN     c2bn   p1     vbr    vss  sg13_lv_nmos w=0.5u l=0.2u
 XSBNP     c2bn   p1b    vbr    vdd  sg13_lv_pmos w=1u l=0.2u
 XSCNN     c2tn   p2     outn   vss  sg13_lv_nmos w=0.5u l=0.2u

@@ -32,9 +32,10 @@ ff_hot unless the row says otherwise.
      - Flicker noise about 11 times the budget, SNDR near 64 dB
      - blocks sndr
      - NMOS pair of about 15 um2 of MS gate in moderate inversion,
-       degenerated loads; the estimate from .noise is 154 nV/rtHz at
-       1 kHz on the extracted OTA1
-     - ota_noise (row ota1_noise); sndr through the model
+       degenerated loads; the estimate from .noise on the extracted OTA1
+       is in the README's results table
+     - ota_noise (row ota1_noise); sndr through the model, whose noise
+       input is that estimate
    * - DR-3
      - Second DAC wired through Cs2 gave b2 of 0.5 to 0.7
      - blocks sndr
@@ -98,9 +99,12 @@ ff_hot unless the row says otherwise.
      - sd2_ota is drawn (layout/sd2_ota.tcl). signoff/sd2_ota.toml, of kind
        analog, checks DRC, LVS and the gain row on the extracted cell, and
        every bench of signoff/sd2.toml that holds OTA1 simulates its
-       extracted netlist, so ota_gain, ota_pm and settling are judged on it
-     - signoff/sd2_ota.toml (DRC, LVS, row ota_dc_gain); ota_ac and
-       int1_step in signoff/sd2.toml
+       extracted netlist, so ota_gain (now the lowest gain over the
+       swing), ota_pm, settling and the common-mode rows are judged on it.
+       The drawn cell is still the netlist-driven first cut, which the
+       review found asymmetric (R-14, R-15, open)
+     - signoff/sd2_ota.toml (DRC, LVS, row ota_gain from ota_dc_gain);
+       ota_ac and int1_step in signoff/sd2.toml
    * - R2-2
      - A final value taken at the end of a 33 ns phi2 hides a slow tail
      - blocks settling
@@ -202,3 +206,119 @@ targets whose tables are in doc/.
        whole sweep has not been rerun (dc_sweep_ff_hot in signoff/pending)
      - dc_mean in CI at three inputs a corner; ``make dcsweep`` at nine
        inputs a corner (doc/dc_sweep.rst)
+
+3 Review of the headroom at 1.08 V
+==================================
+
+A review of the landed design at 1.08 V found that the rows did not see
+the OTAs' output swing, the clocked common mode or the model's clip (R-10
+to R-18), and a second reading of the changed plan added R-19 to R-23.
+"Open" rows stand in signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R-10
+     - gain_db was half the differential gain at zero swing with an ideal
+       common-mode fixture
+     - hides R-11 to R-13
+     - ota_ac, ota2_ac and ota_dc_gain sweep the differential output with a
+       servo and print the lowest vod/vid over the swing at the target
+       common mode and 25 mV either side, with gain0_db beside it
+       (doc/failures.rst, 10.1)
+     - ota_gain, ota_gain_ss_hot, ota_gain_ff_low, ota2_gain and its
+       crossing rows in CI; ota_gain in signoff/sd2_ota.toml
+   * - R-11
+     - OTA1's output swing ran out at ff and at the hot, low-supply crossing
+     - blocks SNDR at large inputs
+     - loop rescaled (a1 = b1 = 1/12), cascode biases from stacked
+       replicas, output common mode at vdd/2. The stack of four TATs and
+       two degeneration drops still leaves the ends of the swing short at
+       ff_hot and both hot, low-supply crossings (open;
+       doc/attempts/ota_headroom.rst)
+     - ota_vds_margin, ota_vds_margin_zero, ota_gain_ff_low in CI; the
+       sine record (doc/sine_record.rst)
+   * - R-12
+     - OTA2 had almost no headroom at ss_cold
+     - blocks SNDR at large inputs
+     - OTA2 biased as OTA1, its tail at the density of OTA1's, lighter
+       degeneration, estimated wire loads; x2 scaled by 1/4
+     - ota2_gain, ota2_vds_margin, ota2_vds_margin_zero and the crossing
+       rows in CI
+   * - R-13
+     - The clocked CMFB did not hold the output common mode over the
+       corners
+     - costs the swing of R-11, R-12
+     - vbr replica at the branch current and the sink's density; C2 one
+       14.9 fF unit with C1 = 10 C2. The start-up error left at the 2 us
+       release is not mended (open; doc/attempts/cmfb_startup.rst)
+     - int1_cm, int1_cm_release, int2_cm, int2_cm_release in CI
+   * - R-14
+     - The drawn CMFB puts 23 to 25 fF of wiring beside C2 on one side
+     - +103 mV common-mode shift on the extracted OTA
+     - not mended here: the cell is to be redrawn by a script written for
+       it (open)
+     - none yet; the cm_shift_mv row comes with the redrawn cell
+   * - R-15
+     - The layout script is a netlist-driven generator with a greedy router
+     - against the plan's layout rule
+     - not mended here (open)
+     - none yet
+   * - R-16
+     - The model clipped at 10% of the OTA's gain and kept full gain below
+       it
+     - the ss_cold SNDR row depends on an untested threshold
+     - each integrator's leakage follows its OTA's gain against its output
+       from a DC sweep at the corner (doc/model.rst); one transistor-level
+       sine record checks the model at -3 dBFS
+     - model in CI; ``make sine`` (doc/sine_record.rst)
+   * - R-17
+     - model_dc compared 64 bits, not the specification's 128
+     - the agreement figure was mostly window error
+     - model_dc compares the 128 clocks after the 16-clock warm-up
+     - model_agreement in CI; tests/test_model.py
+   * - R-18
+     - The SNDR tests missed a signal lobe moved by one bin
+     - 2.4 dB error passes
+     - a case at the model bench's own record length and input frequency
+     - tests/test_sndr.py
+   * - R-19
+     - The swing budget at 1.08 V did not fit with a1 = 1/8
+     - blocks the margins of R-11
+     - coefficients a1 = b1 = 1/12, a2 = 1/4, b2 = 1/24 (Ci1 48 Cu, Ci2
+       24 Cu, Cd2 1 Cu), swings of +-0.2 V and +-0.16 V
+     - int2_coef (rows int2_a2_*, int2_b2_*), the vds_margin rows, the
+       fault cd2_two_units
+   * - R-20
+     - Holding OTA2 to 50 dB buys about 0.05 dB of SNDR
+     - costs headroom
+     - OTA2 keeps at least 40 dB over +-0.16 V
+     - ota2_gain, ota2_gain_ss_hot, ota2_gain_ff_low in CI
+   * - R-21
+     - A shift row at 0.4 V lies outside the swing budget
+     - would measure headroom, not layout
+     - the row comes with the redrawn cell (R-14) over +-0.2 V; the
+       absolute common mode is held by cm_mv
+     - int1_cm, int2_cm in CI
+   * - R-22
+     - Doubling C2 adds 15 to 30% of load that the settling budget does
+       not count
+     - costs settling
+     - C2 stays one 14.9 fF unit in both OTAs with C1 = 10 C2 (a first cut
+       of OTA2 with three units was dropped, doc/attempts/cmfb_startup.rst);
+       C1 and C2 load the outputs in int1_step and ota_ac
+     - settling, the cm rows
+   * - R-23
+     - ota2_ac printed no gain and no bench printed the clocked common
+       mode
+     - tables against text
+     - ota2_ac prints gain_db, gain0_db, vds_margin_mv and
+       vds_margin0_mv; int1_step and int2_coef print cm_mv and
+       cm_release_mv
+     - the rows above in CI

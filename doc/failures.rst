@@ -333,3 +333,41 @@ the fix that is now in the design or bench.
   values, the INTERCONNECT entries (zero inside the block) and the timing
   checks, writes report_dcalc's delays on the cut arcs, and checks in
   Icarus that every delay cell takes its SDF delay.
+
+10 Headroom and common mode at 1.08 V
+=====================================
+
+10.1 Gain read at zero swing
+  ota_ac printed the gain of one output at zero differential output with an
+  ideal common-mode fixture, 6 dB under the differential gain and blind to
+  the swing. At ff, 70 C, 1.08 V the cascodes left the saturation region
+  within the swing that the loop used. ota_ac, ota2_ac and ota_dc_gain now
+  sweep the differential output with a servo on the input and print the
+  lowest vod/vid over the swing at the target common mode and 25 mV either
+  side (gain_db), the zero-swing figure (gain0_db) and the smallest
+  vds - vdsat of the drain-end TATs (vds_margin_mv, vds_margin0_mv).
+
+10.2 Cascode biases from narrow diodes
+  vcp and vcn came from narrow diodes (0.25 to 0.3 um units), whose
+  narrow-channel shift and a constant I R drop moved the bias by about
+  0.13 V over the corners while the devices below them needed a fixed
+  margin. Both biases now come from a cascode unit at a higher density
+  stacked on a unit of the device below in triode with that device's
+  resistor drop (doc/ota.rst, section 3; doc/attempts/ota_headroom.rst).
+
+10.3 CMFB reference carried the wrong current
+  The vbr replica was fed a fixed 10 uA, which the design review (R-13)
+  counted as 180 uA worth of ratio against a tail of 166 uA, so the clocked
+  common mode sat away from its target. The replica now takes the branch current (a folding replica less
+  a share of the tail). In OTA2 a source 10% narrower than the folding
+  replica, meant for its higher drain voltage, left 21 mV of steady error;
+  an exact copy leaves 10 mV (doc/attempts/cmfb_startup.rst).
+
+10.4 Common-mode start-up error at the release
+  When the bias starts (about 0.8 us into the 1 us supply ramp) vbr and the
+  sink gates rise by about 0.22 V within two clocks while C1 holds its
+  charge, so the outputs rise with them: x1's common mode is 0.29 V high at
+  clock 12 and decays at (C1 + C2)/C2, about 10.5 clocks, which leaves
+  58 mV at the 2 us release at tt. Not mended: the rows int1_cm,
+  int1_cm_release and int2_cm_release stay in signoff/pending
+  (doc/attempts/cmfb_startup.rst).

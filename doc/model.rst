@@ -16,21 +16,50 @@ integrators take their charge, and x2 takes x1 as it was before that phi2:
 
 .. code-block:: text
 
-   target1 = p1 x1 + g1 a1 (u + n - v)
-   target2 = p2 x2 + g2 (a2 x1 - b2 v)
-   x1      = clip(x1 + settle(target1 - x1, tau1, slew1), swing1)
-   x2      = clip(x2 + settle(target2 - x2, tau2, slew2), swing2)
+   e(x) = integral of dv / A(v) from 0 to x
+   d1   = a1 (u + n - v - e1(x1)) / (1 + (1 + a1) / A1(x1))
+   d2   = (a2 x1 - b2 v - (a2 + b2) e2(x2)) / (1 + (1 + a2 + b2) / A2(x2))
+   x1   = x1 + settle(d1, tau1, slew1)
+   x2   = x2 + settle(d2, tau2, slew2)
 
 u is the input and n a Gaussian sample of the input-referred noise, drawn
-from a seeded generator. With an OTA DC gain A and c the sum of the
-integrator's sampling capacitors over its integrating capacitor, the
-integrator passes g = 1 / (1 + (1 + c)/A) of its input and keeps
-p = g (1 + 1/A) of its state. settle() moves the output by a step d with a
-linear time constant tau and a slew limit: the step settles as
-d (1 - exp(-tset/tau)) when |d| <= slew tau, and otherwise slews for
-|d|/slew - tau and settles linearly for the rest of tset. The comparator
-decides on x2 plus its offset, with its threshold moved by half the
-hysteresis against the last decision.
+from a seeded generator. A1 and A2 are the differential DC gains of OTA1
+and OTA2 at the integrator's present differential output, interpolated
+linearly between the rows of each OTA's gain table. e is the differential
+input that the OTA needs to hold its output at x. It is integrated from the
+table by trapezoids, is zero at zero output and is interpolated in the same
+way.
+
+The steps come from the charge balance at the summing nodes. With w the
+charge input over Ci and c the sum of the sampling capacitors over Ci, the
+output after the transfer x' obeys x' + (1 + c) e(x') = x + e(x) + w, and
+d1 and d2 are that balance solved to first order about the present output.
+For a constant gain A they reduce to the usual leaky integrator, which keeps
+(1 + 1/A) / (1 + (1 + c)/A) of its state and passes 1 / (1 + (1 + c)/A) of
+its input. Where the gain falls at large outputs, the step falls with it,
+and the output stops where the OTA's output no longer follows its input.
+No swing limit is set apart from the table. Beyond the table's end rows
+the gain of the end row is kept and e grows at that gain.
+
+settle() moves the output by a step d with a linear time constant tau and a
+slew limit. The step settles as d (1 - exp(-tset/tau)) when |d| <= slew tau,
+and otherwise slews for |d|/slew - tau and settles linearly for the rest of
+tset. The comparator decides on x2 plus its offset, with its threshold moved
+by half the hysteresis against the last decision.
+
+Some parts of the leakage are still estimates:
+
+* The gain and e are taken at the output before the transfer and held for
+  the whole step. A step that runs into the falling part of the curve
+  therefore overshoots the settled charge balance by up to its own size,
+  at most a1 (|u| + vref) for x1.
+* The curves are static. They are swept with the phases held in the phi2
+  state and the CMFB node held at its DC value by a fixture, so the output
+  common mode stays exactly at its reference. The clocked CMFB at large
+  swings is not in them.
+* The OTA's systematic offset is removed, because e is zero at zero output.
+* tau and slew come from steps that start at zero output, and do not
+  depend on the output.
 
 2 Parameters
 ============
@@ -38,8 +67,16 @@ hysteresis against the last decision.
 The model bench (``python3 -m sd2.model_bench sndr``, the bench model of
 signoff/sd2.toml) simulates the blocks at the corner that signoff sets,
 through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and prints every
-parameter with its unit before it runs the model. The table gives where
-each comes from.
+scalar parameter with its unit before it runs the model. It writes the
+parameters to ``model_params.txt``, one name and value a line, and the gain
+tables as rows of ``gain1`` or ``gain2``, differential output (V) and gain,
+in rising output. The model stops with an error on a row it cannot read, on
+a table whose output does not rise, on a gain that is not positive, on a
+table that does not span zero output and on a table given together with
+gain1_db or gain2_db. Without a table it takes a constant gain1_db and
+gain2_db (80 dB by default, as in the logic testbench).
+
+The table below gives where each parameter comes from.
 
 .. list-table::
    :header-rows: 1
@@ -50,18 +87,18 @@ each comes from.
      - unit capacitor counts of circuits/sd2_int1.sp and sd2_int2.sp
    * - vref
      - refp - refn of the benches, 0.6 V
-   * - gain1_db, gain2_db
-     - differential DC gain of each OTA at 10 Hz, .ac with a DC fixture at
-       the CMFB node
-   * - swing1, swing2
-     - DC sweep of each OTA, the output range in which the incremental gain
-       stays above a tenth of its peak, the smaller polarity
+   * - gain1, gain2 tables
+     - DC sweep of each OTA on its own, its inputs driven by a servo that
+       sets vid = vset - vod, vset from -1.5 to +1.5 V in 5 mV steps with
+       reltol 1e-6 and vntol 1e-9, gain = deriv(vod) / deriv(vid); the rows
+       run from zero output outward while vod rises and the gain stays
+       positive
    * - tau1, tau2
      - a 20 mV step through Cs into each OTA in its integrator (Ci as
        feedback), the time from 10% to 1% of the step over ln 10
    * - slew1, slew2
-     - the full-scale step (1.2 V) in the same circuit, 60% of the output
-       step over its time from 20% to 80%
+     - the full-scale step (1.2 V) in the same circuit, the steepest slope
+       between 20% and 80% of the output step
    * - tset
      - half a clock less 2.5 ns of gaps, 33.7 ns
    * - cmp_offset
@@ -76,6 +113,14 @@ each comes from.
        (an estimate, since ngspice has no periodic noise analysis), spread
        as white noise over the Nyquist band (times OSR)
 
+The bench fails a sweep whose ends do not fall below unity gain, since the
+model would then keep a gain that the OTA was never seen to lose. It also
+fails a sweep whose gain at zero output differs by more than 1 dB from the
+OTA's .ac gain at 10 Hz (gain1_db and gain2_db, printed for that check and
+not passed to the model). The OTA is instantiated from the pin list that
+the simulated netlist declares. For an OTA without a vcm pin the CMFB
+fixture holds the output common mode at the OTA's own ``vcmo``.
+
 3 Figures
 =========
 
@@ -85,14 +130,37 @@ sndr_db (``sd2/sndr.py``: 4-term Blackman-Harris window, signal over the
 window's main lobe of +-4 bins, DC's lobe excluded, band to 107.8 kHz). The
 bench model_dc runs the whole modulator on transistors at a DC input
 (mod_dc's deck), extracts the parameters at the same corner, runs the model
-from the same zero state over the same 44 clocks before its window
-(release at 2 us and the 16-clock warm-up), and prints agreement, the
-difference of the two triangular-weighted means over 64 bits. The window
-is half of mod_dc's, so that its nine transistor runs fit CI's time; a
-triangular-weighted mean over 64 bits of the model with its tt parameters
-lay within 0.0027 of its input at 17 DC inputs across +-0.8 of full scale
-(0.0014 over 128 bits).
+from the same zero state over the same 44 clocks before its window (28 to
+the release at 2 us and the 16-clock warm-up), and prints agreement, the
+difference of the two triangular-weighted means over the specification's
+128 bits.
+
+The model gave the figures below with its parameters from block runs with
+the extracted OTA1 and the schematic of every other block
+(``signoff sim signoff/sd2.toml model --corner C`` and
+``signoff sim signoff/sd2.toml model_dc --corner tt --at dcin=0.5``). The
+model_dc run took 665 s of CPU, nearly all of it in the transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db, dB
+     - Peak at, dBFS
+     - agreement at dcin 0.5
+   * - tt
+     - 71.32
+     - -2
+     - 0 (both means 0.49952)
+   * - ss_cold
+     - 70.99
+     - -1
+     - not run
+   * - ff_hot
+     - 71.11
+     - -1
+     - not run
 
 ``make model-records`` takes the parameters at tt and writes the records
 too long for CI to ``doc/model_records.rst``: SNDR against amplitude from
--80 dBFS, and a 2^18-point spectrum.
+-80 dBFS, the gain tables at a few outputs, and a 2^18-point spectrum.

@@ -189,18 +189,19 @@ proc alternate {pd ps nd ns groups {start p}} {
 set rows {}
 
 # long resistors, turned to lie along the row
-lappend rows [list r 0 [list [unit XRC] [unit XRN]] 90]
+lappend rows [list r 0 [list [unit XRM1] [unit XRM2]] 90]
+lappend rows [list r 0 [list [unit XRB] [unit XRC] [unit XRF] [unit XRN] [unit XRR]] 90]
 
 set short {}
-foreach name {XRB_1 XRB_2 XRB_3 XRB_4 XRB_5 XRB_6 XRR_1 XRR_2 XRR_3 XRR_4 XRR_5
-              XR2P_1 XR2P_2 XR2P_3 XR2N_1 XR2N_2 XR2N_3 XR5P XR5N XRG} {
+foreach name {XR2P_1 XR2P_2 XR2P_3 XR2N_1 XR2N_2 XR2N_3 XR5P XR5N XRG} {
     lappend short [unit $name]
 }
 lappend rows [list r 0 $short 0]
 
 # bias mirrors and the tail
 set bias [concat [interleave XMBD XMBS] [interleave XMB1D XMB1S] \
-    [interleave XMB3D XMB3S] [interleave XMB6D XMB6S] [interleave XMB8D XMB8S]]
+    [interleave XMB3D XMB3S] [interleave XMB6D XMB6S] [interleave XMB10D XMB10S] \
+    [interleave XMB11D XMB11S] [interleave XMB8D XMB8S]]
 lappend rows [list n 1.1 $bias 0]
 lappend rows [list n 1.1 [interleave XMTD XMTS] 0]
 
@@ -259,7 +260,7 @@ foreach order {{P N P N} {N P N P} {P N P N}} {
 
 # PMOS bias
 lappend rows [list p 1.1 [concat [interleave XMB2D XMB2S] [interleave XMB4D XMB4S] \
-    [interleave XMB5D XMB5S] [interleave XMB7D XMB7S]] 0]
+    [interleave XMB9D XMB9S] [interleave XMB5D XMB5S] [interleave XMB7D XMB7S]] 0]
 
 # ----------------------------------------------------------------------------
 # Geometry of a row
@@ -337,7 +338,7 @@ foreach row $rows {
 set capcell [unitcell cap_cmim 3.1 3.1]
 set cappitch 5.3
 set caprow   6.3
-set capsets  {XC1P XC1N XC2P XC2N}
+set capsets  {XC1P XC1N XC2P XC2N XCM}
 foreach name $capsets {
     foreach net [dict get $inst $name nets] {dict incr tracks $net 2}
 }

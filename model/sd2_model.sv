@@ -14,7 +14,8 @@ module sd2_model;
 
   integer samples = 65536;
   string  out     = "bits.txt";
-  integer fd, n;
+  string  states  = "";
+  integer fd, fd_states, n;
 
   logic phi1e = 1'b0;
   logic phi1d = 1'b0;
@@ -39,6 +40,14 @@ module sd2_model;
       $display("error: cannot write %s", out);
       $finish(1);
     end
+    fd_states = 0;
+    if ($value$plusargs("states=%s", states)) begin
+      fd_states = $fopen(states, "w");
+      if (fd_states == 0) begin
+        $display("error: cannot write %s", states);
+        $finish(1);
+      end
+    end
     #1;
     $fdisplay(fd, "# sd2_model: amp %g V, dc %g V, fin %g Hz, fs %g Hz, seed %0d",
               loop.amp, loop.dc, loop.fin, loop.fs, loop.seed);
@@ -55,9 +64,13 @@ module sd2_model;
       #1 phi2  = 1'b0;
       #1 dp    = 1'b0;
       dn       = 1'b0;
+      if (fd_states != 0)
+        $fdisplay(fd_states, "%.12e %.12e", loop.x1, loop.x2);
     end
 
     $fclose(fd);
+    if (fd_states != 0)
+      $fclose(fd_states);
     if (loop.dac_errors != 0) begin
       $display("error: %0d DAC errors", loop.dac_errors);
       $finish(1);

@@ -18,21 +18,19 @@ module sd2_model_loop (
   // --------------------------------------------------------------------------
 
   // loop coefficients (capacitor ratios)
-  real a1     = 4.0 / 24.0;   // Cs1 / Ci1, also b1
-  real a2     = 6.0 / 12.0;   // Cs2 / Ci2
-  real b2     = 2.0 / 12.0;   // Cd2 / Ci2
+  real a1     = 4.0 / 48.0;   // Cs1 / Ci1, also b1
+  real a2     = 6.0 / 24.0;   // Cs2 / Ci2
+  real b2     = 1.0 / 24.0;   // Cd2 / Ci2
   real vref   = 0.6;          // DAC level, refp - refn (V)
 
   // integrators
-  real gain1_db = 80.0;       // OTA DC gains
+  real gain1_db = 80.0;       // OTA DC gains, where no gain table is given
   real gain2_db = 80.0;
   real tau1     = 0.0;        // linear settling time constants (s)
   real tau2     = 0.0;
   real slew1    = 1.0e12;     // slew rates (V/s)
   real slew2    = 1.0e12;
   real tset     = 33.0e-9;    // settling time, the length of phi2 (s)
-  real swing1   = 10.0;       // output swing limits (V)
-  real swing2   = 10.0;
 
   // comparator
   real cmp_offset = 0.0;      // V
@@ -54,13 +52,26 @@ module sd2_model_loop (
   // Loop state
   // --------------------------------------------------------------------------
 
-  real x1, x2, x1_next, x2_next, u, v;
-  real p1, g1, p2, g2;
+  real x1, x2, d1, d2, u, v;
+  real gain_x1, gain_x2, error_x1, error_x2;
   real pi = 3.14159265358979;
   integer samples_taken = 0;
   integer dac_errors    = 0;
   logic   rose_dp       = 1'b0;
   logic   rose_dn       = 1'b0;
+
+  // --------------------------------------------------------------------------
+  // OTA gain tables, rows of differential output (V) and gain (V/V)
+  // --------------------------------------------------------------------------
+
+  localparam integer TABLE_ROWS = 1024;
+
+  real    table_vod  [1:2][0:TABLE_ROWS-1];
+  real    table_gain [1:2][0:TABLE_ROWS-1];
+  real    table_error[1:2][0:TABLE_ROWS-1];   // input error e, V
+  integer table_rows [1:2] = '{0, 0};
+  logic   gain_db_set[1:2] = '{1'b0, 1'b0};
+
   // --------------------------------------------------------------------------
   // Gaussian samples, Box-Muller on the seeded generator
   // --------------------------------------------------------------------------
@@ -99,33 +110,104 @@ module sd2_model_loop (
     end
   endfunction
 
-  function real clip(input real value, input real limit);
-    if (value > limit)
-      clip = limit;
-    else if (value < -limit)
-      clip = -limit;
-    else
-      clip = value;
-  endfunction
+  // --------------------------------------------------------------------------
+  // Gain and input error at an output, linear between rows
+  // --------------------------------------------------------------------------
+
+  // Past the table's ends the gain stays at the last row's and the error
+  // goes on with it.
+  task automatic look_up(input integer ota, input real x, output real gain, output real error);
+    integer low, high, middle;
+    real share;
+    low  = 0;
+    high = table_rows[ota] - 1;
+    if (x <= table_vod[ota][low]) begin
+      gain  = table_gain[ota][low];
+      error = table_error[ota][low] + (x - table_vod[ota][low]) / gain;
+    end
+    else if (x >= table_vod[ota][high]) begin
+      gain  = table_gain[ota][high];
+      error = table_error[ota][high] + (x - table_vod[ota][high]) / gain;
+    end
+    else begin
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (table_vod[ota][middle] <= x)
+          low = middle;
+        else
+          high = middle;
+      end
+      share = (x - table_vod[ota][low]) / (table_vod[ota][high] - table_vod[ota][low]);
+      gain  = table_gain[ota][low] + share * (table_gain[ota][high] - table_gain[ota][low]);
+      error = table_error[ota][low] + share * (table_error[ota][high] - table_error[ota][low]);
+    end
+  endtask
 
   // --------------------------------------------------------------------------
   // Parameter file and plusargs
   // --------------------------------------------------------------------------
+
+  task automatic add_row(input integer ota, input real vod, input real gain);
+    integer rows;
+    rows = table_rows[ota];
+    if (rows >= TABLE_ROWS) begin
+      $display("error: gain%0d table longer than %0d rows", ota, TABLE_ROWS);
+      $finish(1);
+    end
+    else if (gain <= 0.0) begin
+      $display("error: gain%0d table has gain %g at %g V", ota, gain, vod);
+      $finish(1);
+    end
+    else if (rows > 0 && vod <= table_vod[ota][rows - 1]) begin
+      $display("error: gain%0d table output does not rise at %g V", ota, vod);
+      $finish(1);
+    end
+    else begin
+      table_vod[ota][rows]  = vod;
+      table_gain[ota][rows] = gain;
+      table_rows[ota]       = rows + 1;
+    end
+  endtask
+
+  // A flat table stands in for a missing one. The error integrates 1/A by
+  // trapezoids and is zero at zero output.
+  task automatic make_table(input integer ota, input real gain_db);
+    integer k, last;
+    real gain, zero;
+    if (table_rows[ota] == 0) begin
+      add_row(ota, -1.0, 10.0 ** (gain_db / 20.0));
+      add_row(ota,  1.0, 10.0 ** (gain_db / 20.0));
+    end
+    else if (gain_db_set[ota]) begin
+      $display("error: both gain%0d_db and a gain%0d table are given", ota, ota);
+      $finish(1);
+    end
+    last = table_rows[ota] - 1;
+    if (last < 1 || table_vod[ota][0] >= 0.0 || table_vod[ota][last] <= 0.0) begin
+      $display("error: gain%0d table does not span zero output", ota);
+      $finish(1);
+    end
+    table_error[ota][0] = 0.0;
+    for (k = 1; k <= last; k = k + 1)
+      table_error[ota][k] = table_error[ota][k - 1] + 0.5 * (table_vod[ota][k] - table_vod[ota][k - 1])
+                            * (1.0 / table_gain[ota][k - 1] + 1.0 / table_gain[ota][k]);
+    look_up(ota, 0.0, gain, zero);
+    for (k = 0; k <= last; k = k + 1)
+      table_error[ota][k] = table_error[ota][k] - zero;
+  endtask
 
   task automatic set_value(input string name, input real value);
     if      (name == "a1")          a1 = value;
     else if (name == "a2")          a2 = value;
     else if (name == "b2")          b2 = value;
     else if (name == "vref")        vref = value;
-    else if (name == "gain1_db")    gain1_db = value;
-    else if (name == "gain2_db")    gain2_db = value;
+    else if (name == "gain1_db")    begin gain1_db = value; gain_db_set[1] = 1'b1; end
+    else if (name == "gain2_db")    begin gain2_db = value; gain_db_set[2] = 1'b1; end
     else if (name == "tau1")        tau1 = value;
     else if (name == "tau2")        tau2 = value;
     else if (name == "slew1")       slew1 = value;
     else if (name == "slew2")       slew2 = value;
     else if (name == "tset")        tset = value;
-    else if (name == "swing1")      swing1 = value;
-    else if (name == "swing2")      swing2 = value;
     else if (name == "cmp_offset")  cmp_offset = value;
     else if (name == "cmp_hyst")    cmp_hyst = value;
     else if (name == "decide_ns")   decide_ns = value;
@@ -143,7 +225,7 @@ module sd2_model_loop (
   task automatic read_params(input string path);
     integer file, count;
     string line, name;
-    real value;
+    real value, second;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("error: cannot open parameter file %s", path);
@@ -151,12 +233,17 @@ module sd2_model_loop (
     end
     while ($fgets(line, file)) begin
       if (line.len() > 1 && line.substr(0, 0) != "#") begin
-        count = $sscanf(line, "%s %f", name, value);
-        if (count != 2) begin
+        count = $sscanf(line, "%s %f %f", name, value, second);
+        if (count == 3 && name == "gain1")
+          add_row(1, value, second);
+        else if (count == 3 && name == "gain2")
+          add_row(2, value, second);
+        else if (count == 2 && name != "gain1" && name != "gain2")
+          set_value(name, value);
+        else begin
           $display("error: unreadable line in %s: %s", path, line);
           $finish(1);
         end
-        set_value(name, value);
       end
     end
     $fclose(file);
@@ -164,8 +251,8 @@ module sd2_model_loop (
 
   task automatic read_plusargs();
     string names[] = '{"a1", "a2", "b2", "vref", "gain1_db", "gain2_db", "tau1", "tau2",
-                       "slew1", "slew2", "tset", "swing1", "swing2", "cmp_offset",
-                       "cmp_hyst", "decide_ns", "noise", "fs", "fin", "amp", "dc"};
+                       "slew1", "slew2", "tset", "cmp_offset", "cmp_hyst", "decide_ns",
+                       "noise", "fs", "fin", "amp", "dc"};
     string format;
     real value;
     if ($value$plusargs("params=%s", params)) read_params(params);
@@ -180,15 +267,10 @@ module sd2_model_loop (
   // Start
   // --------------------------------------------------------------------------
 
-  // Finite gain A: the integrator keeps x (1 + 1/A) / (1 + (1 + c)/A) of its
-  // state and passes 1 / (1 + (1 + c)/A) of its input, with c the sum of the
-  // sampling capacitors over the integrating one.
   initial begin
     read_plusargs();
-    g1 = 1.0 / (1.0 + (1.0 + a1) / (10.0 ** (gain1_db / 20.0)));
-    p1 = g1 * (1.0 + 1.0 / (10.0 ** (gain1_db / 20.0)));
-    g2 = 1.0 / (1.0 + (1.0 + a2 + b2) / (10.0 ** (gain2_db / 20.0)));
-    p2 = g2 * (1.0 + 1.0 / (10.0 ** (gain2_db / 20.0)));
+    make_table(1, gain1_db);
+    make_table(2, gain2_db);
     x1 = 0.0;
     x2 = 0.0;
     q  = 1'b0;
@@ -222,10 +304,12 @@ module sd2_model_loop (
   always @(negedge phi2) begin
     if (rose_dp !== rose_dn) begin
       v = rose_dp ? vref : -vref;
-      x1_next = p1 * x1 + g1 * a1 * (u - v);
-      x2_next = p2 * x2 + g2 * (a2 * x1 - b2 * v);
-      x1 = clip(x1 + settle(x1_next - x1, tau1, slew1), swing1);
-      x2 = clip(x2 + settle(x2_next - x2, tau2, slew2), swing2);
+      look_up(1, x1, gain_x1, error_x1);
+      look_up(2, x2, gain_x2, error_x2);
+      d1 = a1 * (u - v - error_x1) / (1.0 + (1.0 + a1) / gain_x1);
+      d2 = (a2 * x1 - b2 * v - (a2 + b2) * error_x2) / (1.0 + (1.0 + a2 + b2) / gain_x2);
+      x1 = x1 + settle(d1, tau1, slew1);
+      x2 = x2 + settle(d2, tau2, slew2);
     end
     else
       dac_errors = dac_errors + 1;

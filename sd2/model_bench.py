@@ -30,11 +30,15 @@ FIN = 5.0e3
 VREF = 0.6
 BOLTZMANN = 1.380649e-23
 AMPLITUDES_DBFS = [-20.0, -15.0, -10.0, -6.0, -4.0, -3.0, -2.0, -1.0]
-# model_dc compares 64 bits after mod_dc's release and warm-up: half of
-# mod_dc's window, which keeps its nine transistor runs inside CI's time.
-AGREEMENT_WINDOW = 64
+AGREEMENT_WINDOW = bitmean.WINDOW
 SNDR_SAMPLES = 65536
 SEED = 1
+
+# OTA gain sweep, differential set point (V)
+SWEEP_START = -1.5
+SWEEP_STOP = 1.5
+SWEEP_STEP = 0.005
+TABLE_ROWS = 1024
 
 
 class BenchError(RuntimeError):
@@ -120,32 +124,49 @@ XBIAS iota   iotb   vdd    0      sd2_bias
 """
 
 
-def ota_lines(cell, bias, load_units):
+PINS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "vcm": "vcm",
+        "p1": "lo", "p1b": "hi", "p2": "hi", "p2b": "lo", "vdd": "vdd", "vss": "0"}
+
+
+def ota_pins(netlist, cell):
+    """Pin names of an OTA as the simulated netlist declares them."""
+    text = open(netlist).read()
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not found:
+        raise BenchError(f"{netlist} holds no .subckt {cell}")
+    pins = found.group(1).replace("\n+", " ").lower().split()
+    known = set(PINS) | {"ibias"}
+    needed = known - {"vcm"}
+    if not set(pins) <= known or not needed <= set(pins) or len(set(pins)) != len(pins):
+        raise BenchError(f"{cell} has pins {' '.join(pins)}; the model bench drives {' '.join(sorted(needed))} "
+                         "and, where there is one, vcm")
+    return pins
+
+
+def ota_lines(env, cell, bias, load_units):
     # The CMFB is clocked, so with static phases its node is held at its DC
     # value by a fixture that is a short at DC and open in the analysis band.
+    # An OTA without a vcm pin sets its output common mode from its own vcmo.
+    pins = ota_pins(env["SIGNOFF_NETLIST"], cell)
+    nets = [bias if pin == "ibias" else PINS[pin] for pin in pins]
+    level = "v(vcm)" if "vcm" in pins else "v(xota.vcmo)"
     return f"""
-XOTA  inp    inn    outp   outn   vcm    {bias}  lo     hi     hi     lo     vdd    0      {cell}
+XOTA  {" ".join(f"{net:<6}" for net in nets)} {cell}
 XCLP  outp   vcm    cap_cmim w=7u l=7u m={load_units}
 XCLN  outn   vcm    cap_cmim w=7u l=7u m={load_units}
-ECM   cmfx   0      vol='v(xota.vbr) + (v(outp) + v(outn))/2 - v(vcm)'
+ECM   cmfx   0      vol='v(xota.vbr) + (v(outp) + v(outn))/2 - {level}'
 LCM   cmfx   xota.cmfb 1e9
 """
 
 
 def ota_deck(env, cell, bias, other, load_units, noise):
-    """DC gain, swing and (for OTA1) input noise of an OTA on its own."""
+    """DC gain and (for OTA1) input noise of an OTA on its own."""
     control = """
 .control
 op
 ac lin 1 10 10
 let gain_db = db(mag(v(outp) - v(outn)))
 print gain_db
-dc VIN -60m 60m 0.25m
-let out = v(outp) - v(outn)
-let slope = deriv(out)
-let peak = vecmax(slope)
-wrdata swing.txt out slope
-print peak
 """
     if noise:
         control += """noise v(outp,outn) VIN dec 40 500 107.8k
@@ -153,12 +174,35 @@ let vn_band = inoise_total
 print vn_band
 """
     control += "quit\n.endc\n.end\n"
-    return (head(env, f"* {cell} DC gain, swing and noise") + SUPPLY + f"""
+    return (head(env, f"* {cell} DC gain and noise") + SUPPLY + f"""
 XDIODE {other} {other} 0 0 sg13_lv_nmos w=2u l=0.13u m=4
 VIN   inp_s  vcmi   dc 0 ac 1
 RINP  inp_s  inp    100
 RINN  vcmi   inn    100
-""" + ota_lines(cell, bias, load_units) + control)
+""" + ota_lines(env, cell, bias, load_units) + control)
+
+
+def sweep_deck(env, cell, bias, other, load_units, table):
+    """Differential gain of an OTA against its differential output."""
+    # The servo sets vid to vset - vod, so vod follows vset while the OTA
+    # has gain, and vid takes up the rest where it has none.
+    return (head(env, f"* {cell} gain against output") + SUPPLY + f"""
+XDIODE {other} {other} 0 0 sg13_lv_nmos w=2u l=0.13u m=4
+VSET  set    0      0
+EIP   inp    vcmi   vol='(v(set) - v(outp) + v(outn))/2'
+EIN   inn    vcmi   vol='-(v(set) - v(outp) + v(outn))/2'
+""" + ota_lines(env, cell, bias, load_units) + f"""
+.control
+option reltol=1e-6 vntol=1e-9
+dc vset {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let gain = deriv(vod)/deriv(vid)
+wrdata {table} vod gain
+quit
+.endc
+.end
+""")
 
 
 def settle_deck(env, cell, bias, other, cs_units, ci_units, step):
@@ -176,7 +220,7 @@ XCIN  outn   inp    cap_cmim w=7u l=7u m={ci_units}
 * the summing nodes' DC level, through a resistance far above the step's
 RDP   inp    vcmi   1g
 RDN   inn    vcmi   1g
-""" + ota_lines(cell, bias, 2) + """
+""" + ota_lines(env, cell, bias, 2) + """
 .tran 0.05n 80n
 .options reltol=1e-4 method=gear
 .control
@@ -245,30 +289,54 @@ quit
 # ----------------------------------------------------------------------------
 
 def read_columns(path, count):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no output of the run")
     rows = []
-    for line in open(path):
+    for number, line in enumerate(open(path), start=1):
         fields = line.split()
         if not fields or not re.match(r"^[-+0-9.]", fields[0]):
             continue
-        rows.append([float(value) for value in fields])
+        try:
+            row = [float(value) for value in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a row of numbers") from None
+        # wrdata writes a scale column before each vector
+        if len(row) != 2 * count:
+            raise BenchError(f"{path}:{number}: {len(row)} columns, {2 * count} expected")
+        rows.append(row)
     data = np.array(rows)
     if data.ndim != 2 or data.shape[0] < 3:
         raise BenchError(f"{path} holds no waveform")
-    # wrdata writes a scale column before each vector
     return [data[:, 2 * index + 1] for index in range(count)], data[:, 0]
 
 
-def swing_of(folder):
-    (out, slope), _ = read_columns(os.path.join(folder, "swing.txt"), 2)
-    # Beyond this range the integrator is leaky enough to count as clipped;
-    # a limit at half the peak gain starved a modulator that the transistor
-    # runs show working.
-    peak = slope.max()
-    inside = out[slope >= 0.1 * peak]
-    if inside.size == 0:
-        raise BenchError("no output range with a tenth of the peak gain")
-    # the smaller of the two polarities
-    return min(inside.max(), -inside.min())
+def gain_table(path):
+    """Rows of (vod, gain) around zero output, while vod rises and the gain is positive."""
+    (vod, gain), _ = read_columns(path, 2)
+    if not (np.isfinite(vod).all() and np.isfinite(gain).all()):
+        raise BenchError(f"{path} holds values that are not finite")
+    center = int(np.argmin(np.abs(vod)))
+    if gain[center] <= 0:
+        raise BenchError(f"{path}: the gain at zero output is {gain[center]:.4g}")
+    low = center
+    while low > 0 and vod[low - 1] < vod[low] and gain[low - 1] > 0:
+        low -= 1
+    high = center
+    while high < vod.size - 1 and vod[high + 1] > vod[high] and gain[high + 1] > 0:
+        high += 1
+    vod, gain = vod[low:high + 1], gain[low:high + 1]
+
+    # The model holds the end rows' gain beyond the table, so both ends must
+    # reach where the output no longer follows the input.
+    if vod[0] >= 0 or vod[-1] <= 0:
+        raise BenchError(f"{path}: the output does not cross zero")
+    for end in (0, -1):
+        if gain[end] >= 1:
+            raise BenchError(f"{path}: the sweep ends at {vod[end]:.4g} V with a gain of {gain[end]:.4g}; "
+                             "it must reach unity gain at both ends")
+    if vod.size > TABLE_ROWS:
+        raise BenchError(f"{path}: {vod.size} rows, the model takes {TABLE_ROWS}")
+    return vod, gain
 
 
 def settling_of(folder, step_out):
@@ -327,14 +395,17 @@ def parameters(env, folder):
     text = run_ngspice(folder, "unit_cap", unit_cap_deck(env))
     values["cu"] = printed(text, "cu")
 
-    text = run_ngspice(folder, "ota1", ota_deck(env, "sd2_ota", "iota", "iotb", 6, True))
-    values["gain1_db"] = printed(text, "gain_db")
-    values["swing1"] = swing_of(folder)
-    vn_band = printed(text, "vn_band")
-
-    text = run_ngspice(folder, "ota2", ota_deck(env, "sd2_ota2", "iotb", "iota", 3, False))
-    values["gain2_db"] = printed(text, "gain_db")
-    values["swing2"] = swing_of(folder)
+    # OTA1 drives Cs2 on phi1
+    tables = {}
+    for name, cell, bias, other, load, noise in (("1", "sd2_ota", "iota", "iotb", values["cs2_units"], True),
+                                                 ("2", "sd2_ota2", "iotb", "iota", 3, False)):
+        text = run_ngspice(folder, f"ota{name}", ota_deck(env, cell, bias, other, load, noise))
+        values[f"gain{name}_db"] = printed(text, "gain_db")
+        if noise:
+            vn_band = printed(text, "vn_band")
+        run_ngspice(folder, f"ota{name}_sweep", sweep_deck(env, cell, bias, other, load, f"gain{name}.txt"))
+        tables[name] = gain_table(os.path.join(folder, f"gain{name}.txt"))
+        check_table(tables[name], values[f"gain{name}_db"], cell)
 
     # small steps for the linear time constant, the largest for the slew rate
     for name, cell, bias, other, cs, ci in (("1", "sd2_ota", "iota", "iotb", values["cs1_units"], values["ci1_units"]),
@@ -363,21 +434,34 @@ def parameters(env, folder):
     values["noise"] = math.sqrt(values["ktc"] ** 2 + vn_band ** 2 * OSR)
     values["tset"] = 1 / (2 * FS) - 2.5e-9
     values["vref"] = VREF
-    return values
+    for name, (vod, gain) in tables.items():
+        values[f"vod{name}_low"], values[f"vod{name}_high"] = vod[0], vod[-1]
+    return values, tables
+
+
+def check_table(table, gain_db, cell):
+    """The sweep's gain at zero output against the .ac gain at the operating point."""
+    vod, gain = table
+    at_zero = 20 * math.log10(np.interp(0.0, vod, gain))
+    if abs(at_zero - gain_db) > 1.0:
+        raise BenchError(f"{cell}: the sweep gives {at_zero:.2f} dB at zero output, .ac {gain_db:.2f} dB")
 
 
 UNITS = [("a1", "", "Cs1/Ci1"), ("a2", "", "Cs2/Ci2"), ("b2", "", "Cd2/Ci2"), ("vref", "V", "DAC level"),
          ("cu", "F", "cap_cmim unit"), ("cs1", "F", "Cs1"),
-         ("gain1_db", "dB", "OTA1 DC gain, differential"), ("gain2_db", "dB", "OTA2 DC gain, differential"),
+         ("gain1_db", "dB", "OTA1 DC gain, .ac, checks its table"),
+         ("gain2_db", "dB", "OTA2 DC gain, .ac, checks its table"),
          ("tau1", "s", "integrator 1 time constant"), ("tau2", "s", "integrator 2 time constant"),
          ("slew1", "V/s", "integrator 1 slew rate"), ("slew2", "V/s", "integrator 2 slew rate"),
-         ("tset", "s", "settling time, phi2"), ("swing1", "V", "x1 swing"), ("swing2", "V", "x2 swing"),
+         ("tset", "s", "settling time, phi2"),
+         ("vod1_low", "V", "OTA1 gain table, lowest output"), ("vod1_high", "V", "OTA1 gain table, highest output"),
+         ("vod2_low", "V", "OTA2 gain table, lowest output"), ("vod2_high", "V", "OTA2 gain table, highest output"),
          ("cmp_offset", "V", "comparator offset"), ("cmp_hyst", "V", "comparator hysteresis, not measured"),
          ("ktc", "V", "kT/C per clock"), ("vn_band", "V", "OTA1 band noise, .noise estimate"),
          ("noise", "V", "input noise per clock")]
 
-MODEL_KEYS = ["a1", "a2", "b2", "vref", "gain1_db", "gain2_db", "tau1", "tau2", "slew1", "slew2",
-              "tset", "swing1", "swing2", "cmp_offset", "cmp_hyst", "noise"]
+MODEL_KEYS = ["a1", "a2", "b2", "vref", "tau1", "tau2", "slew1", "slew2", "tset", "cmp_offset", "cmp_hyst",
+              "noise"]
 
 
 def report(values):
@@ -401,18 +485,22 @@ def build_model(folder):
     return binary
 
 
-def write_params(folder, values):
+def write_params(folder, values, tables):
     path = os.path.join(folder, "model_params.txt")
     with open(path, "w") as out:
         out.write("# parameters of sd2_model, from the block runs of this corner\n")
         for key in MODEL_KEYS:
             out.write(f"{key} {values[key]:.9g}\n")
+        for name in ("1", "2"):
+            out.write(f"# OTA{name} differential gain against differential output (V)\n")
+            for vod, gain in zip(*tables[name]):
+                out.write(f"gain{name} {vod:.9g} {gain:.9g}\n")
     return path
 
 
-def run_model(binary, params, out, samples, amp=0.0, dc=0.0, seed=SEED):
+def run_model(binary, params, out, samples, amp=0.0, dc=0.0, seed=SEED, fin=FIN):
     command = ["vvp", "-n", binary, f"+params={params}", f"+out={out}", f"+samples={samples}",
-               f"+amp={amp:.9g}", f"+dc={dc:.9g}", f"+fin={FIN}", f"+fs={FS}", f"+seed={seed}"]
+               f"+amp={amp:.9g}", f"+dc={dc:.9g}", f"+fin={fin:.9g}", f"+fs={FS}", f"+seed={seed}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "error" in result.stdout:
         raise BenchError(f"the model failed: {result.stdout.strip()} {result.stderr.strip()}")
@@ -429,9 +517,9 @@ def read_model_bits(path, count):
     return np.array([int(bit) for bit in bits])
 
 
-def model_sndr(folder, values):
+def model_sndr(folder, values, tables):
     binary = build_model(folder)
-    params = write_params(folder, values)
+    params = write_params(folder, values, tables)
     results = []
     for level in AMPLITUDES_DBFS:
         amp = VREF * 10 ** (level / 20)
@@ -450,9 +538,9 @@ def model_sndr(folder, values):
 def bench_sndr():
     env = environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     folder = env["SIGNOFF_DIR"]
-    values = parameters(env, folder)
+    values, tables = parameters(env, folder)
     report(values)
-    results = model_sndr(folder, values)
+    results = model_sndr(folder, values, tables)
     level, peak = max(results, key=lambda item: item[1])
     print(f"peak_dbfs = {level:.1f}")
     print(f"sndr_db = {peak:.3f}")
@@ -468,11 +556,9 @@ def modulator_deck(env, dcin):
     text = text.replace(".include ../circuits/sd2_modulator.sp", "\n".join(parts))
     text = text.replace(".include include/supply_refs.sp", supply)
     text = re.sub(r"(?m)^\.param dcin=.*$", f".param dcin={dcin}", text)
-    last = bitmean.WARMUP + AGREEMENT_WINDOW
-    for name, clocks in (("tend", last + 0.5), ("tstop", last + 1)):
-        text, count = re.subn(rf"(?m)^\.param {name}=.*$", f".param {name}={{trelease + {clocks}*tclk}}", text)
-        if count != 1:
-            raise BenchError(f"benches/mod_dc.sp has {count} lines .param {name}=, one expected")
+    text, count = re.subn(r"(?m)^\.param nbits=.*$", f".param nbits={AGREEMENT_WINDOW}", text)
+    if count != 1:
+        raise BenchError(f"benches/mod_dc.sp has {count} lines .param nbits=, one expected")
     title, body = text.split("\n", 1)
     return head(env, title) + body
 
@@ -490,10 +576,10 @@ def bench_dc():
     transistor_mean = bitmean.triangular_mean(transistor_bits)
 
     # model, from the same start and over the same clocks
-    values = parameters(env, folder)
+    values, tables = parameters(env, folder)
     report(values)
     binary = build_model(folder)
-    params = write_params(folder, values)
+    params = write_params(folder, values, tables)
     skip = round(2e-6 * FS) + bitmean.WARMUP
     out = run_model(binary, params, os.path.join(folder, "model_bits.txt"), skip + AGREEMENT_WINDOW,
                     dc=VREF * dcin)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sd2 import sndr
+from sd2 import model_bench, sndr
 
 CASES = Path(__file__).parent / "cases"
 FS    = 13.8e6
@@ -60,6 +60,16 @@ def test_known_snr_is_recovered(snr_db):
     count = 2 ** 20
     found = sndr.sndr(sine(count) + band_noise(count, snr_db), FS, FIN)
     assert found == pytest.approx(snr_db, abs=0.5)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_known_snr_at_the_model_record(seed):
+    # The 5 kHz input lies 0.26 bins above bin 24 of the model's record, and
+    # its lobe leaves -72 dBc in bin 20. A lobe placed one bin high counts
+    # that as noise and reads this sine about 2 dB low.
+    count, frequency = model_bench.SNDR_SAMPLES, model_bench.FIN
+    found = sndr.sndr(sine(count, frequency) + band_noise(count, 70.0, seed), model_bench.FS, frequency)
+    assert found == pytest.approx(70.0, abs=0.5)
 
 
 def test_tone_above_the_band_is_left_out():

@@ -127,3 +127,180 @@ sample (866 CPU s for the 30, four at once). Seed 1 gave -0.40 mV in the
 first bench and +3.13 mV in the second, so the two are not compared
 sample by sample. The cause of the larger sigma was not traced; it is the
 figure of the bench that CI now runs, and it meets the row.
+
+4 Spread of the two benches
+===========================
+
+The figures of this section come from commit aec4f18 at tt, with OTA1 as
+its extracted netlist (build/extracted/sd2_ota.merged.spice) and the
+switches, capacitors and bias as their schematics. The pulse-source
+figures are the sample decks of ``signoff sim signoff/sd2.toml ota_offset
+--corner tt --samples 6``. Every other figure was run with ngspice on
+copies of those decks in the run folder /tmp/w/h3/var, changed only as
+stated. The DC offset is read from the same decks with the phases held
+(S2, S3 and the DAC open, the CMFB switches of phi1 closed), an ideal servo
+that drives the summing nodes about vcmi until x1p equals x1n, and the CMFB
+node driven at vbr plus the output common mode less vcm, which is the
+charge balance of the switched CMFB. It is the OTA1 input offset with no
+clocking, and its sign is opposite to the bench's.
+
+4.1 Mismatch draws
+------------------
+
+The kit draws the mismatch of every device when its instance is expanded,
+in netlist order. The first bench placed the phase generator ahead of the
+integrator, so its kit cells took the first draws, and once pulse sources
+replaced it every device of OTA1 and the switches had new values under the
+same seed. With the generator of 47d9c01 placed ahead of the integrator
+again, seed 1 reads -0.40 mV, as in the CI run of that commit. With a
+generator placed after the integrator, the DC offsets of the 30 seeds
+stay within 0.02 mV of those of the pulse-source bench.
+
+The DC offset of the 30 seeds was read in each netlist order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist order
+     - DC sigma, mV
+     - Bench sigma in CI, mV
+   * - generator of 47d9c01 ahead of the integrator
+     - 1.09
+     - 1.67 (47d9c01)
+   * - present generator ahead of the integrator
+     - 1.84 (29 seeds, the operating point of seed 15 failed)
+     - not run
+   * - pulse sources, the present bench
+     - 1.83
+     - 2.55
+
+The two CI figures are therefore two different sets of samples. The draws
+of the first bench held a small spread (the DC deck of section 3 read
+1.63 mV over 100 seeds).
+
+4.2 What the bench reads
+------------------------
+
+A 2 mV source in series with the inp pin of OTA1 moved the bench's figure
+by 2.66 mV on seeds 1 and 2 (a factor of 1.33), while a 2 mV differential
+input at vinp and vinn moved it by 1.99 mV. The factor Ci1/Cs1 thus refers
+the drift to the modulator input correctly, but the OTA1 offset reads 1.33
+times larger there. The top-plate nodes tp and tn are reset to vcmi on
+phi1e and joined to the summing nodes on phi2, so their parasitic
+capacitance (S2, S3, the top plates of Cs1 and the wire) takes charge from
+the offset along with Cs1. An extra 100 fF on each top plate raised the
+factor to 1.70, which puts that parasitic at about 90 fF.
+
+This factor alone turns the DC sigma into 2.43 mV for the present draws,
+against 2.55 mV in CI, and into 1.45 mV for the draws of 47d9c01, against
+1.67 mV. The rest is the charge of the summing-node and CMFB switches. On
+seeds 1 to 6 the bench's figure less 1.33 times the DC offset (sign
+turned) has a standard deviation of 0.35 mV with the pulse-source draws
+and 0.78 mV with those of the present generator.
+
+4.3 Phase sources, window and step control
+------------------------------------------
+
+The six seeds were run in both netlist orders. The generator columns drive
+the integrator from the present sd2_clkgen, and the last column drives it
+from the pulse sources with the generator kept ahead of the integrator on
+its own loads, so both have the same draws. All runs use gear, a 2 ns
+maximum step and reltol 1e-3 unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - DC, pulse order, mV
+     - Pulse sources, mV
+     - Pulse sources, reltol 1e-4, mV
+     - DC, generator order, mV
+     - Generator, mV
+     - Pulse sources, generator order, mV
+   * - 1
+     - -1.91
+     - 3.13
+     - 3.13
+     - -1.49
+     - 1.70
+     - 1.60
+   * - 2
+     - 1.65
+     - -2.27
+     - -2.26
+     - -0.65
+     - 0.96
+     - 0.72
+   * - 3
+     - 0.43
+     - -0.79
+     - -0.79
+     - -2.73
+     - 4.18
+     - 4.15
+   * - 4
+     - 0.26
+     - 0.02
+     - 0.02
+     - -0.06
+     - -1.34
+     - -0.96
+   * - 5
+     - 2.53
+     - -3.50
+     - -3.51
+     - 0.39
+     - 0.28
+     - 0.07
+   * - 6
+     - -1.76
+     - 2.83
+     - 2.84
+     - 2.33
+     - -3.22
+     - -3.22
+
+The generator and the pulse sources differ by at most 0.39 mV on the same
+draws (0.21 mV RMS), so the edges and timing of the phase lines do not
+account for the larger sigma. The other changes were run on the
+pulse-source bench at seeds 1 and 2, against 3.13 and -2.27 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Seed 1, mV
+     - Seed 2, mV
+   * - phase edges of 0.1 ns
+     - 3.25
+     - -2.29
+   * - phase edges of 1 ns
+     - 2.93
+     - -2.33
+   * - DAC selects 1 ns later
+     - 3.08
+     - -2.29
+   * - maximum step 1 ns
+     - 3.12
+     - -2.27
+   * - window from cycle 50 or 70, span 6 to 24 cycles
+     - 3.05 to 3.07
+     - -2.27 to -2.29
+   * - window from cycle 15, span 6 to 24 cycles
+     - 3.05 to 3.12
+     - -2.41 to -2.48
+
+None of them moves the figure by more than 0.21 mV, the largest being the
+window that starts during the supply ramp. The window of the bench (from
+cycle 30, 12 cycles) is within 0.09 mV of the later windows.
+
+4.4 Step control
+----------------
+
+Against reltol 1e-4, reltol 1e-3 moved the figure by at most 0.01 mV on
+the six seeds. A sample took 24 to 31 CPU s at reltol 1e-3 and 45 to
+61 CPU s at reltol 1e-4, with two runs at once. The bench with the
+generator of 47d9c01 took 87 CPU s here on seed 1, against 126 CPU s a
+sample with eight runs at once in CI, so a sample at reltol 1e-4 would come
+close to the 1.5-minute budget there. The
+bench keeps gear, reltol 1e-3 and the 2 ns maximum step.

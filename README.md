@@ -8,14 +8,14 @@ nistat-sd2 is a second-order, one-bit switched-capacitor delta-sigma modulator f
  vinp/n --S1(phi1d)--+--S4(phi2d, q)-- refp/refn      x1 --S1'(phi1d)--+--S5'(phi2d)-- vcm
                      Cs1 (4 Cu)                                         Cs2 (6 Cu)
  vcmi --S2(phi1e)----+--S3(phi2)--+                   vcm --S6'(phi1d)--+--S4'(phi2d, q)-- refp/refn
-                                  |                                     Cd2 (2 Cu)
-                                  +--Ci1 (24 Cu)--+                     (Cs2 and Cd2 share S2', S3')
-                                  +--[ OTA1 ]-----+-- x1                +--Ci2 (12 Cu)--+
+                                  |                                     Cd2 (1 Cu)
+                                  +--Ci1 (48 Cu)--+                     (Cs2 and Cd2 share S2', S3')
+                                  +--[ OTA1 ]-----+-- x1                +--Ci2 (24 Cu)--+
                                       CMFB C1 = 10 C2                   +--[ OTA2 ]-----+-- x2 --[ comparator ]--[ SR ]-- q --[ flop ]-- bs
  clk --[ clkgen ]-- phi1e phi1d phi2 phi2d, DAC selects      [ bias, start-up ]-- 10 uA to OTA1, 5 uA to OTA2
 ```
 
-Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/6, a2 = 1/2 and b2 = 1/6, which keep the noise transfer function at (1 - z^-1)^2.
+Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/12, a2 = 1/4 and b2 = 1/24, which keep the noise transfer function at (1 - z^-1)^2 and the bitstream of the ideal loop of a1 = b1 = 1/6, a2 = 1/2, b2 = 1/6, while x1 needs about 0.165 V and x2 0.13 V of differential swing at -1 dBFS. Each OTA sets its own output common mode at vdd/2 (doc/ota.rst, section 1).
 
 ## 2 Results
 
