@@ -57,15 +57,16 @@ XLOAD bs_q clk bs rst_n vdd vss sg13g2_dfrbpq_1
 .meas tran isup avg i(VSUP) from={tstart} to={trelease + (16.5 + nbits)*tclk}
 .meas tran power_mw param='-isup*vdd*1e3'
 * x1's swing, differential and on each side, at the window start and over it
-.meas tran x1_start find par('v(xdut.x1p) - v(xdut.x1n)') at={tstart}
-.meas tran x1_max max par('v(xdut.x1p) - v(xdut.x1n)') from={tstart} to={trelease + (16.5 + nbits)*tclk}
-.meas tran x1_min min par('v(xdut.x1p) - v(xdut.x1n)') from={tstart} to={trelease + (16.5 + nbits)*tclk}
+BX1D x1d 0 v=v(xdut.x1p)-v(xdut.x1n)
+.meas tran x1_start find v(x1d) at={tstart}
+.meas tran x1_max max v(x1d) from={tstart} to={trelease + (16.5 + nbits)*tclk}
+.meas tran x1_min min v(x1d) from={tstart} to={trelease + (16.5 + nbits)*tclk}
 .meas tran x1p_hi max v(xdut.x1p) from={tstart} to={trelease + (16.5 + nbits)*tclk}
 .meas tran x1p_lo min v(xdut.x1p) from={tstart} to={trelease + (16.5 + nbits)*tclk}
 
 * Only what the measures and bits.txt read is kept, which holds the memory
 * of the 4096-clock sine record to a few megabytes.
-.save v(clk) v(rst_n) v(bs) v(xdut.x1p) v(xdut.x1n) i(vsup)
+.save v(clk) v(rst_n) v(bs) v(x1d) v(xdut.x1p) i(vsup)
 
 .control
 set wr_singlescale

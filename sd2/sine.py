@@ -59,11 +59,14 @@ def transistor_run(out):
     """The 4096-clock record on transistors; returns the folder of bits.txt and the CPU seconds."""
     short = out / "short"
     short.mkdir(parents=True, exist_ok=True)
-    code, text = signoff_sim("mod_dc", {"dcin": 0, "nbits": SHORT_CLOCKS, "amp": f"{AMP:.6f}",
-                                        "fin": f"{FIN:.6f}"}, short)
-    if code != 0:
-        raise SineError(f"the short run of mod_dc failed; see {short / 'sim.log'}")
+    # The short run's bit count is too short for mod_dc's own read-out, so
+    # signoff reports it as failed; what is used here is its deck, its
+    # cells and a run of that deck that ngspice finished.
+    signoff_sim("mod_dc", {"dcin": 0, "nbits": SHORT_CLOCKS, "amp": f"{AMP:.6f}", "fin": f"{FIN:.6f}"}, short)
     folder = one_folder(str(short / "spec" / "mod_dc" / "tt*"))
+    log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+    if not (folder / "bits.txt").exists() or "x1_start" not in log or re.search(r"(?im)^error", log):
+        raise SineError(f"the short run of mod_dc did not finish; see {folder / 'run.log'}")
     deck, count = re.subn(r"(?m)^\.param nbits=.*$", f".param nbits={CLOCKS}", (folder / "run.sp").read_text())
     if count != 1:
         raise SineError(f"{folder / 'run.sp'} has {count} lines .param nbits=, one expected")

@@ -58,7 +58,7 @@ OTA1 (`sd2_ota`) and its CMFB are drawn by `layout/sd2_ota.tcl`, a Magic script 
 
 ## 4 Real-number model
 
-`model/sd2_model_loop.sv` is a SystemVerilog model with real numbers of the loop, one iteration a clock from its phases (`model/sd2_model.sv` drives it with ideal phases), with integrator leakage from the OTAs' DC gain, linear settling with a slew limit, swing limits, comparator offset and input-referred noise (kT/C of both phases and OTA1's band noise from .noise, an estimate). The model bench (`python3 -m sd2.model_bench sndr`) simulates the blocks at the corner that signoff sets, prints every parameter with its unit, runs the model in Icarus at eight amplitudes from -20 to -1 dBFS with a 5 kHz input and prints the peak in-band SNDR (`sd2/sndr.py`, 4-term Blackman-Harris window, 107.8 kHz band). The bench model_dc runs the whole modulator on transistors and the model at the same DC input and corner and prints the difference of their triangular-weighted means over a 64-bit window. `doc/model.rst` gives the equations and where each parameter comes from. `make model PARAMS=file AMP=0.3` runs the model once, and `make model-records` writes the records too long for CI to `doc/model_records.rst` (SNDR against amplitude from -80 dBFS and a 2^18-point spectrum, at tt). A planted circuit fault (Ci1 of 12 units, `tests/faults/ci1_twelve_units.patch`) moves the model's SNDR below its row at every corner.
+`model/sd2_model_loop.sv` is a SystemVerilog model with real numbers of the loop, one iteration a clock from its phases (`model/sd2_model.sv` drives it with ideal phases), with integrator leakage that follows each OTA's differential gain against its output (a DC sweep of the OTA at the corner, in place of a constant gain and a clip), linear settling with a slew limit, comparator offset and input-referred noise (kT/C of both phases and OTA1's band noise from .noise, an estimate). The model bench (`python3 -m sd2.model_bench sndr`) simulates the blocks at the corner that signoff sets, prints every parameter with its unit, runs the model in Icarus at eight amplitudes from -20 to -1 dBFS with a 5 kHz input and prints the peak in-band SNDR (`sd2/sndr.py`, 4-term Blackman-Harris window, 107.8 kHz band). The bench model_dc runs the whole modulator on transistors and the model at the same DC input and corner and prints the difference of their triangular-weighted means over the specification's 128 clocks after the 16-clock warm-up. `doc/model.rst` gives the equations and where each parameter comes from. `make model PARAMS=file AMP=0.3` runs the model once, and `make model-records` writes the records too long for CI to `doc/model_records.rst` (SNDR against amplitude from -80 dBFS and a 2^18-point spectrum, at tt). `make sine` runs the whole modulator on transistors at tt with a -3 dBFS sine over 4096 clocks after the warm-up, and the model on the same stimulus, and writes both SNDRs, their spectra and the CPU time to `doc/sine_record.rst` (sd2/sine.py; hours on one core, outside CI). A planted circuit fault (Ci1 of 12 units, `tests/faults/ci1_twelve_units.patch`) moves the model's SNDR below its row at every corner.
 
 ## 5 Logic
 
