@@ -67,9 +67,10 @@ def transistor_run(out):
     log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
     if not (folder / "bits.txt").exists() or "x1_start" not in log or re.search(r"(?im)^error", log):
         raise SineError(f"the short run of mod_dc did not finish; see {folder / 'run.log'}")
+    # signoff sets nbits before and after the deck's own line
     deck, count = re.subn(r"(?m)^\.param nbits=.*$", f".param nbits={CLOCKS}", (folder / "run.sp").read_text())
-    if count != 1:
-        raise SineError(f"{folder / 'run.sp'} has {count} lines .param nbits=, one expected")
+    if count == 0:
+        raise SineError(f"{folder / 'run.sp'} has no line .param nbits=")
     long = out / "long"
     long.mkdir(parents=True, exist_ok=True)
     (long / "cells.spice").write_text((folder / "cells.spice").read_text())
