@@ -128,8 +128,13 @@ The bench runs the model for 65,536 clocks at -20, -15, -10, -6, -4, -3, -2
 and -1 dBFS with a 5 kHz input and prints the largest in-band SNDR as
 sndr_db (``sd2/sndr.py``: 4-term Blackman-Harris window, signal over the
 window's main lobe of +-4 bins, DC's lobe excluded, band to 107.8 kHz). The
-bench model_dc runs the whole modulator on transistors at a DC input
-(mod_dc's deck), extracts the parameters at the same corner, runs the model
+bench model_dc takes the whole modulator on transistors at a DC input
+(mod_dc's deck): in a sign-off run it reads the bitstream of mod_dc's run
+at the same corner and input from the folder beside its own, once that run's
+read-out has ended (it checks up to 360 times, 10 s apart, and fails if
+the run failed or had not ended), and elsewhere it runs the deck itself,
+which doubled the CPU time of CI's whole-modulator runs. It extracts the
+parameters at the same corner, runs the model
 from the same zero state over the same 44 clocks before its window (28 to
 the release at 2 us and the 16-clock warm-up), and prints agreement, the
 difference of the two triangular-weighted means over the specification's

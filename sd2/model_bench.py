@@ -17,6 +17,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -31,6 +32,11 @@ VREF = 0.6
 BOLTZMANN = 1.380649e-23
 AMPLITUDES_DBFS = [-20.0, -15.0, -10.0, -6.0, -4.0, -3.0, -2.0, -1.0]
 AGREEMENT_WINDOW = bitmean.WINDOW
+# model_dc reads the bitstream of mod_dc's run at the same corner and input
+# where signoff has one in the sibling folder; it checks for the end of that
+# run this many times, this many seconds apart
+SHARED_CHECKS = 360
+SHARED_STEP_S = 10
 SNDR_SAMPLES = 65536
 SEED = 1
 
@@ -563,14 +569,44 @@ def modulator_deck(env, dcin):
     return head(env, title) + body
 
 
+def shared_run(folder):
+    """mod_dc's run folder beside this one (spec/mod_dc/NAME for spec/model_dc/NAME), if signoff made one."""
+    folder = os.path.abspath(folder)
+    parent, name = os.path.split(folder)
+    spec, bench = os.path.split(parent)
+    if bench != "model_dc":
+        return None
+    other = os.path.join(spec, "mod_dc", name)
+    return other if os.path.isdir(other) else None
+
+
+def wait_for_shared(other, checks=SHARED_CHECKS, step=SHARED_STEP_S):
+    """bits.txt of mod_dc's run once its read-out has ended; a failed or unfinished run fails."""
+    post = os.path.join(other, "post.log")
+    for _ in range(checks):
+        text = open(post).read() if os.path.isfile(post) else ""
+        if re.search(r"(?m)^error = ", text):
+            return os.path.join(other, "bits.txt")
+        if re.search(r"(?m)^error: ", text):
+            raise BenchError(f"mod_dc's run in {other} failed: {text.strip().splitlines()[-1]}")
+        time.sleep(step)
+    raise BenchError(f"mod_dc's run in {other} had not ended after {checks} checks")
+
+
 def bench_dc():
     env = environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_DCIN")
     folder = env["SIGNOFF_DIR"]
     dcin = float(env["SIGNOFF_DCIN"])
 
-    # transistors
-    run_ngspice(folder, "mod_dc", modulator_deck(env, dcin))
-    waves = bitmean.read_waves(os.path.join(folder, "bits.txt"))
+    # transistors: mod_dc's run of the same deck, corner and input, or a run of its own
+    shared = shared_run(folder)
+    if shared is None:
+        run_ngspice(folder, "mod_dc", modulator_deck(env, dcin))
+        bits_path = os.path.join(folder, "bits.txt")
+    else:
+        bits_path = wait_for_shared(shared)
+        print(f"transistor bits from {bits_path}")
+    waves = bitmean.read_waves(bits_path)
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     transistor_bits, _ = bitmean.sample_bits(waves, supply, AGREEMENT_WINDOW)
     transistor_mean = bitmean.triangular_mean(transistor_bits)

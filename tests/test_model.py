@@ -341,3 +341,31 @@ def test_records_without_tables_fail():
         model_records.read_params(os.path.join(CASES, "model_params_no_table.txt"))
     with pytest.raises(ValueError, match=":3: not a parameter line"):
         model_records.read_params(os.path.join(CASES, "model_gain_garbled.txt"))
+
+
+# ----------------------------------------------------------------------------
+# model_dc's use of mod_dc's run
+# ----------------------------------------------------------------------------
+
+def test_shared_run_is_the_sibling_mod_dc_folder(tmp_path):
+    mine = tmp_path / "spec" / "model_dc" / "tt_dcin_0.5"
+    other = tmp_path / "spec" / "mod_dc" / "tt_dcin_0.5"
+    mine.mkdir(parents=True)
+    assert model_bench.shared_run(str(mine)) is None
+    other.mkdir(parents=True)
+    assert model_bench.shared_run(str(mine)) == str(other)
+    elsewhere = tmp_path / "faults" / "model" / "tt"
+    elsewhere.mkdir(parents=True)
+    assert model_bench.shared_run(str(elsewhere)) is None
+
+
+def test_shared_run_read_only_once_it_has_ended(tmp_path):
+    other = tmp_path / "mod_dc" / "tt_dcin_0.5"
+    other.mkdir(parents=True)
+    with pytest.raises(model_bench.BenchError, match="had not ended"):
+        model_bench.wait_for_shared(str(other), checks=2, step=0)
+    (other / "post.log").write_text("error: the run is truncated: 33 rising clock edges\n")
+    with pytest.raises(model_bench.BenchError, match="failed"):
+        model_bench.wait_for_shared(str(other), checks=2, step=0)
+    (other / "post.log").write_text("bitstream: 1010\nmean = 0.000481\nerror = 0.000481\n")
+    assert model_bench.wait_for_shared(str(other), checks=2, step=0) == str(other / "bits.txt")

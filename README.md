@@ -54,7 +54,7 @@ Run time (DR-11, R-2): the modulator holds 458 kit MOS instances (418 before eac
 
 ## 3 Layout of OTA1
 
-OTA1 (`sd2_ota`) and its CMFB are drawn by `layout/sd2_ota.tcl`, a Magic script that places every unit of every instance from the kit's device generators: the MD and MS units of each TAT interdigitated, the input pair as a common-centroid array over two rows with dummies at the row ends inside its own ring of substrate ties, the slices of the two halves alternating, and the CMFB capacitors as unit rows. `make layout` writes `build/layout/sd2_ota.gds`, and `make extract` runs Magic's extraction and merges the drawn units back into the schematic's instances with the wiring capacitance kept (`sd2/extract.py`), so that every bench simulates the drawn cell with the schematic's 166 instances and mismatch draws (signoff's own extraction writes 777 devices). The configuration `signoff/sd2_ota.toml` (kind analog) checks the cell alone: zero DRC errors in the kit's deck, an LVS match, its DC gain at every corner (52.5 to 54.2 dB, at least 50), and a planted layout fault (a PMOS cascode gate wired to the NMOS cascode bias, `tests/faults/cascode_gate_on_vcn.patch`) that LVS catches. The cell measures 90.5 x 261.0 um (23,608 um2) with 3,656 fF of wiring capacitance; it is a first cut with unpacked rows. `make layout-plot` renders `doc/sd2_ota_layout.png`, and `doc/ota.rst` (section 6) gives the figures of the extracted cell.
+OTA1 (`sd2_ota`) and its CMFB are drawn by `layout/sd2_ota.tcl`, a Magic script that places every unit of every instance from the kit's device generators: the MD and MS units of each TAT interdigitated, the input pair as a common-centroid array over two rows with dummies at the row ends inside its own ring of substrate ties, the slices of the two halves alternating, and the CMFB capacitors as unit rows. `make layout` writes `build/layout/sd2_ota.gds`, and `make extract` runs Magic's extraction and merges the drawn units back into the schematic's instances with the wiring capacitance kept (`sd2/extract.py`), so that every bench simulates the drawn cell with the schematic's 167 instances and mismatch draws. The configuration `signoff/sd2_ota.toml` (kind analog) checks the cell alone: zero DRC errors in the kit's deck, an LVS match, its differential DC gain over a +-0.2 V output at every corner (57.7 to 58.6 dB, at least 50; run of section 2), and a planted layout fault (a PMOS cascode gate wired to the NMOS cascode bias, `tests/faults/cascode_gate_on_vcn.patch`) that LVS catches. The cell measures 212.1 x 266.1 um (56,421 um2) with 6,187 fF of wiring capacitance; it is the netlist-driven first cut with unpacked rows, which the long resistors of the headroom changes (doc/ota.rst, section 6) more than doubled, and its redraw by a script written for this cell, mirrored about its centre line, is open (`signoff/pending`). `make layout-plot` renders `doc/sd2_ota_layout.png`, and `doc/ota.rst` (section 6) gives the figures of the extracted cell.
 
 ## 4 Real-number model
 
