@@ -39,13 +39,15 @@ pending:
 # Design runs outside CI, each writing its table to doc/
 # ----------------------------------------------------------------------------
 
-# mod_dc at nine DC inputs across +-0.8 of full scale at every corner
+# mod_dc at nine DC inputs across +-0.8 of full scale at every corner;
+# make dcsweep RUN="label" names the run in the table
 dcsweep: deps
-	$(PYTHON) -m sd2.runs dcsweep --build build -j $(CORES)
+	$(PYTHON) -m sd2.runs dcsweep --build build -j $(CORES) --run "$(RUN)"
 
-# each block's shortest bench at the crossings of the specification's ranges
+# each block's shortest bench at the crossings of the specification's ranges;
+# make crossings RUN="label" names the run in the table
 crossings: deps
-	$(PYTHON) -m sd2.runs crossings --build build -j $(CORES)
+	$(PYTHON) -m sd2.runs crossings --build build -j $(CORES) --run "$(RUN)"
 
 # whole modulator on transistors with a -3 dBFS sine at tt, 4096 clocks, and
 # the model on the same stimulus (doc/sine_record.rst): hours on one core.

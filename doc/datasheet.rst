@@ -27,15 +27,16 @@ loop runs from power-up, and rst_n clears only the output flop.
     vinp/n --S1(phi1d)--+--S4(phi2d, q)-- refp/refn      x1 --S1'(phi1d)--+--S5'(phi2d)-- vcm
                         Cs1 (4 Cu)                                         Cs2 (6 Cu)
     vcmi --S2(phi1e)----+--S3(phi2)--+                   vcm --S6'(phi1d)--+--S4'(phi2d, q)-- refp/refn
-                                     |                                     Cd2 (2 Cu)
-                                     +--Ci1 (24 Cu)--+                     (Cs2 and Cd2 share S2', S3')
-                                     +--[ OTA1 ]-----+-- x1                +--Ci2 (12 Cu)--+
+                                     |                                     Cd2 (1 Cu)
+                                     +--Ci1 (48 Cu)--+                     (Cs2 and Cd2 share S2', S3')
+                                     +--[ OTA1 ]-----+-- x1                +--Ci2 (24 Cu)--+
                                          CMFB C1 = 10 C2                   +--[ OTA2 ]-----+-- x2 --[ comparator ]--[ SR ]-- q --[ flop ]-- bs
     clk --[ clkgen ]-- phi1e phi1d phi2 phi2d, DAC selects      [ bias, start-up ]-- 10 uA to OTA1, 5 uA to OTA2
 
 Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients a1 = b1 =
-1/6, a2 = 1/2 and b2 = 1/6 keep the noise transfer function at
-(1 - z^-1)^2.
+1/12, a2 = 1/4 and b2 = 1/24 keep the noise transfer function at
+(1 - z^-1)^2, with x1 within about +-0.165 V and x2 within +-0.13 V
+differential at -1 dBFS. Each OTA sets its output common mode at vdd/2.
 
 2 Pins
 ======
@@ -48,7 +49,7 @@ Pin         Direction Level                            Function
 =========== ========= ================================ ====================================
 vinp, vinn  in        0.6 V common mode, +-0.6 V diff. Signal input
 refp, refn  in        0.9 V, 0.3 V                     DAC references
-vcm         in        0.6 V                            Signal and OTA output common mode
+vcm         in        0.6 V                            Signal common mode, Cs2 reference
 vcmi        in        0.75 V                           OTA input common mode
 clk         in        13.8 MHz, 50% duty, 0 to vdd     Clock
 rst_n       in        CMOS, low active                 Clears the output flop only
@@ -138,8 +139,9 @@ named in its caption.
 
 OTA1 and its common-mode feedback are drawn in Magic by
 ``layout/sd2_ota.tcl`` with the kit's device generators. The cell measures
-90.5 x 261.0 um as ``make layout`` draws it, and its extracted netlist
-carries 3,656 fF of wiring capacitance (``make extract``). The other blocks
+212.1 x 266.1 um as ``make layout`` draws it, and its extracted netlist
+carries 6,187 fF of wiring capacitance (``make extract``); it is a first
+cut whose redraw is open. The other blocks
 are schematics simulated with estimated wire loads.
 
 .. figure:: sd2_ota_layout.png

@@ -371,3 +371,13 @@ the fix that is now in the design or bench.
   58 mV at the 2 us release at tt. Not mended: the rows int1_cm,
   int1_cm_release and int2_cm_release stay in signoff/pending
   (doc/attempts/cmfb_startup.rst).
+
+10.5 Sine record stopped at 22.75 us
+  The first run of ``make sine`` (commit 66ab5c5, at tt, -3 dBFS on
+  bin 9 of 4096 clocks) stopped at 22.75 us of its 300 us with "Timestep too
+  small ... trouble with node vdd", the stop of section 5.9, after 1,258 CPU
+  s (55 CPU s a simulated microsecond, so the whole record needs about
+  4.6 CPU hours). Not mended: the record stands in signoff/pending. Two
+  earlier starts were stopped by the run's own set-up: a record on bin 5,
+  whose window lobe overlaps that of DC, which sd2/sndr.py refuses, and a
+  deck whose three nbits lines were not all rewritten.

@@ -140,11 +140,11 @@ the release at 2 us and the 16-clock warm-up), and prints agreement, the
 difference of the two triangular-weighted means over the specification's
 128 bits.
 
-The model gave the figures below with its parameters from block runs with
-the extracted OTA1 and the schematic of every other block
-(``signoff sim signoff/sd2.toml model --corner C`` and
-``signoff sim signoff/sd2.toml model_dc --corner tt --at dcin=0.5``). The
-model_dc run took 665 s of CPU, nearly all of it in the transistor run.
+The model gave the figures below in the sign-off run of commit 16e9191
+(``signoff run signoff/sd2.toml``, benches model and model_dc), its
+parameters from block runs with the extracted OTA1 and the schematic of
+every other block. The agreement column gives the three DC inputs -0.5, 0
+and +0.5.
 
 .. list-table::
    :header-rows: 1
@@ -152,19 +152,19 @@ model_dc run took 665 s of CPU, nearly all of it in the transistor run.
    * - Corner
      - sndr_db, dB
      - Peak at, dBFS
-     - agreement at dcin 0.5
+     - agreement at -0.5, 0, +0.5
    * - tt
      - 71.32
      - -2
-     - 0 (both means 0.49952)
+     - 0, 0.00048, 0
    * - ss_cold
-     - 70.99
-     - -1
-     - not run
+     - 70.83
+     - -2
+     - 0.00144, 0, 0
    * - ff_hot
-     - 71.11
-     - -1
-     - not run
+     - 71.45
+     - -2
+     - 0.00096, 0, 0.00048
 
 ``make model-records`` takes the parameters at tt and writes the records
 too long for CI to ``doc/model_records.rst``: SNDR against amplitude from

@@ -97,6 +97,20 @@ low-supply crossings, where the gain over the swing falls to 48.7 dB at
 ff, 70 C, 1.08 V. The figures of the signed-off run are in the README; the
 rows that miss stay in signoff/pending with them.
 
+2.4 OTA2 at ss_cold
+-------------------
+
+In the sign-off run of commit 16e9191 OTA2's smallest margin at zero
+output is 46.5 mV at ss_cold (row ota2_vds_margin_zero, 50 min), on its
+tail XMTD; the folding sources have 56.5 mV and XMB5, which feeds the vcn
+stack, 58.0 mV (a copy of that run's ota2_ac deck with each device's
+margin printed). A copy with every NMOS mirror of OTA2's bias at twice its
+unit width (the tail, the ibias diode and the legs at half their current
+density, the same currents) raised the tail to 59.9 mV but took XMB5 to
+45.5 mV, moved the supply current from 226 to 240 uA, and its gain sweep
+read 0 dB at one of the three common modes. It was not kept; the row
+stands in signoff/pending.
+
 3 What would close it
 =====================
 

@@ -131,13 +131,13 @@ figure of the bench that CI now runs, and it meets the row.
 4 Spread of the two benches
 ===========================
 
-The figures of this section come from commit aec4f18 at tt, with OTA1 as
+The figures of this section come from the working tree on top of commit
+aec4f18 while the headroom changes were being built, at tt, with OTA1 as
 its extracted netlist (build/extracted/sd2_ota.merged.spice) and the
 switches, capacitors and bias as their schematics. The pulse-source
 figures are the sample decks of ``signoff sim signoff/sd2.toml ota_offset
 --corner tt --samples 6``. Every other figure was run with ngspice on
-copies of those decks in the run folder /tmp/w/h3/var, changed only as
-stated. The DC offset is read from the same decks with the phases held
+copies of those decks (not kept), changed only as stated. The DC offset is read from the same decks with the phases held
 (S2, S3 and the DAC open, the CMFB switches of phi1 closed), an ideal servo
 that drives the summing nodes about vcmi until x1p equals x1n, and the CMFB
 node driven at vbr plus the output common mode less vcm, which is the
@@ -304,3 +304,6 @@ generator of 47d9c01 took 87 CPU s here on seed 1, against 126 CPU s a
 sample with eight runs at once in CI, so a sample at reltol 1e-4 would come
 close to the 1.5-minute budget there. The
 bench keeps gear, reltol 1e-3 and the 2 ns maximum step.
+
+The bench on the circuits of commit 16e9191 read a sigma of 2.42 mV over
+its 30 samples in that commit's sign-off run (row ota_offset, 3 mV max).

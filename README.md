@@ -19,38 +19,53 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/1
 
 ## 2 Results
 
-The figures of the table were printed by the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 53fd3ff with an empty HOME, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`), which ended SIGNOFF PASS for both configurations. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the same figures in a table generated from this run.
+The figures of the table were printed by CIRUN. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the same figures in a table generated from this run. Every locked row of the specification is met at every corner; the run ends SIGNOFF OPEN because seven of the project's own rows miss and stand in `signoff/pending` with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0, 0.00096, 0.00048 | | | extracted | mod_dc, CI | met |
-| dc_mean, mean error at every corner | 0.015 max | as above | 0.00048, 0, 0.00048 | 0.00096, 0.00048, 0.00144 | extracted | mod_dc, CI | met |
-| power | 1.5 mW max | 0.814 mW | | | extracted | mod_dc, CI | met |
-| ota_gain, OTA1 DC gain | 50 dB min | 53.4 dB | 54.7 dB | 51.5 dB | extracted | ota_ac, CI | met |
-| ota_pm, OTA1 phase margin, lower state | 60 deg min | 68.7 deg | 69.3 deg | 67.8 deg | extracted | ota_ac, CI | met |
-| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 99.4 deg | 98.9 deg | 100.4 deg | extracted | ota_ac, CI | met |
-| settling, 0.4 V step to 0.1% | 30 ns max | 9.3 ns | 20.0 ns | 5.9 ns | extracted | int1_step, CI | met |
-| ota_offset, sigma of 30 samples | 3 mV max | 2.55 mV | | | extracted | ota_offset, CI | met |
-| ota2_pm, OTA2 phase margin, lower state | 60 deg min | 71.0 deg | 71.0 deg | 70.7 deg | schematic | ota2_ac, CI | met |
-| ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 91.2 deg | 91.6 deg | 91.7 deg | schematic | ota2_ac, CI | met |
+| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0.00048, 0.00048 | | | extracted | mod_dc, CI | met |
+| dc_mean, mean error at every corner | 0.015 max | as above | 0.00144, 0, 0.00048 | 0.00096, 0, 0 | extracted | mod_dc, CI | met |
+| power | 1.5 mW max | 0.893 mW | | | extracted | mod_dc, CI | met |
+| ota_gain, OTA1 lowest differential DC gain over +-0.2 V | 50 dB min | 58.5 dB | 60.2 dB | 57.2 dB | extracted | ota_ac, CI | met |
+| ota_pm, OTA1 phase margin, lower state | 60 deg min | 67.4 deg | 68.7 deg | 66.5 deg | extracted | ota_ac, CI | met |
+| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 95.4 deg | 94.7 deg | 96.4 deg | extracted | ota_ac, CI | met |
+| settling, 0.4 V step to 0.1% | 30 ns max | 11.8 ns | 23.8 ns | 8.6 ns | extracted | int1_step, CI | met |
+| ota_offset, sigma of 30 samples | 3 mV max | 2.42 mV | | | extracted | ota_offset, CI | met |
+| ota2_pm, OTA2 phase margin, lower state | 60 deg min | 63.4 deg | 63.8 deg | 62.2 deg | schematic | ota2_ac, CI | met |
+| ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 88.4 deg | 88.4 deg | 88.7 deg | schematic | ota2_ac, CI | met |
 | bias_startup | 2 us max | 0.92 us | 1.07 us | 0.91 us | extracted (OTA1 as a load) | bias_start, CI | met |
-| ota1_noise, OTA1 input noise at 1 kHz (estimate) | 330 nV/rtHz max | 154 | 154 | 154 | extracted | ota_noise, CI | met |
-| sndr, peak SNDR | 66 dB min | 71.1 dB | 70.8 dB | 71.4 dB | model | model, CI | met |
-| sndr_stretch | 72 dB min, gates nothing | 71.1 dB | 70.8 dB | 71.4 dB | model | model, CI | missed, printed |
-| model_agreement, at -0.5, 0, +0.5 | 0.01 max | 0.0019, 0, 0.0019 | 0.0019, 0, 0 | 0, 0, 0.0019 | model and extracted | model_dc, CI | met |
+| ota1_noise, OTA1 input noise at 1 kHz (estimate) | 330 nV/rtHz max | 153 | 153 | 152 | extracted | ota_noise, CI | met |
+| sndr, peak SNDR | 66 dB min | 71.3 dB | 70.8 dB | 71.5 dB | model | model, CI | met |
+| sndr_stretch | 72 dB min, gates nothing | 71.3 dB | 70.8 dB | 71.5 dB | model | model, CI | missed, printed |
+| model_agreement, at -0.5, 0, +0.5 | 0.01 max | 0, 0.00048, 0 | 0.00144, 0, 0 | 0.00096, 0, 0.00048 | model and extracted | model_dc, CI | met |
 | logic_bench, testbench failures, RTL and gates | 0 max | 0 | | | logic | logic_tb, CI | met |
 | logic_reset, unknown outputs after release | 0 max | 0 | | | logic | logic_tb, CI | met |
 | logic_slack_slow, worst slack, slow Liberty | 0 ns min | 1.03 ns | | | logic, routed | logic_flow, CI | met |
 | logic_slack_fast, worst slack, fast Liberty | 0 ns min | 1.27 ns | | | logic, routed | logic_flow, CI | met |
 | logic_route, routing, antenna and electrical violations | 0 max | 0 | | | logic, routed | logic_flow, CI | met |
 
-The logic rows are judged once, without process corners, and the table shows them under tt. The project's own rows hold at every corner in the same run: OTA1's gain at ss, 70 C, 1.08 V is 51.5 dB (ota_gain_ss_hot, 50 min); the switch time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.23 to 0.37 ns (0.4 max); S3 is 3.47 to 4.95 times stronger than S4 (3 min); S3 puts 24.3 fC on a held summing node at tt (30 fC max); the phase generator holds gaps of 1.10 to 2.25 ns and a lead of 0.51 to 0.96 ns; the second integrator gives a2 = 0.496 to 0.499 and b2 = 0.1666 to 0.1680; the comparator makes no wrong decision. In sd2_ota, the drawn cell alone gives 52.5 to 54.2 dB of DC gain. Every planted fault was caught: a second DAC capacitor of three units (`tests/faults/cd2_three_units.patch`) by int2_b2_high (b2 = 0.249 to 0.251), a first integrating capacitor of 12 units (`tests/faults/ci1_twelve_units.patch`) by sndr (30.3 to 35.8 dB), the output flop on the rising clock edge (`tests/faults/flop_rising_edge.patch`) by logic_bench (194 failures) and the layout fault of section 3 by LVS. The stretch row sndr_stretch lies above this loop's ideal quantization limit at OSR 64 (about 71 dB) and is printed only.
+The project's own rows of the headroom and the common mode, in the same run:
 
-In the same run the logic testbench, with typical Liberty delays, saw gaps of 1.32 to 1.34 ns and a lead of 0.66 ns on both views, against 1.44 to 1.49 ns and 0.66 ns for the transistor netlist at tt (clk_phases), whose phase lines carry their switch loads and wire loads.
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| ota_gain_ss_hot, OTA1 over +-0.2 V at ss, 70 C, 1.08 V | 50 dB min | 54.0 dB (at the crossing) | | | extracted | met |
+| ota_gain_ff_low, OTA1 over +-0.2 V at ff, 70 C, 1.08 V | 50 dB min | 46.3 dB (at the crossing) | | | extracted | missed, pending |
+| ota_vds_margin, OTA1 at zero and +-0.2 V | 0 mV min | 23.9 mV | 30.1 mV | -15.4 mV | extracted | missed, pending |
+| ota_vds_margin_zero, OTA1 at zero output | 50 mV min | 52.4 mV | 40.7 mV | 74.6 mV | extracted | missed, pending |
+| ota2_gain, OTA2 over +-0.16 V | 40 dB min | 53.3 dB | 54.4 dB | 52.6 dB | schematic | met |
+| ota2_gain_ss_hot, ota2_gain_ff_low, at the two crossings | 40 dB min | 51.3 and 48.0 dB | | | schematic | met |
+| ota2_vds_margin, OTA2 at zero and +-0.16 V | 0 mV min | 51.6 mV | 46.5 mV | 24.8 mV | schematic | met |
+| ota2_vds_margin_zero, OTA2 at zero output | 50 mV min | 64.1 mV | 46.5 mV | 67.3 mV | schematic | missed, pending |
+| int1_cm, x1's common mode at clocks 31 to 38 | 25 mV max | 54.9 mV | 136 mV | 25.4 mV | extracted | missed, pending |
+| int1_cm_release, clocks 26 to 28 | 25 mV max | 73.2 mV | 183 mV | 20.8 mV | extracted | missed, pending |
+| int2_cm, x2's common mode at clocks 58 to 64 | 25 mV max | 11.5 mV | 19.2 mV | 3.4 mV | schematic OTA2 | met |
+| int2_cm_release, clocks 26 to 28 | 25 mV max | 56.3 mV | 120 mV | 7.7 mV | schematic OTA2 | missed, pending |
 
-Outside CI, on earlier circuits: `make dcsweep` (doc/dc_sweep.rst) met dc_mean at 24 of its 27 points with errors up to 0.0024; its three ff_hot runs that stopped (dcin -0.2, +0.2, +0.4) were rerun one by one with the current bench and the extracted OTA1 and met dc_mean (errors 0.00048 to 0.00096), but the whole sweep has not been rerun. `make crossings` (doc/crossings.rst) found OTA1's gain at 47.4 dB at ff, 70 C, 1.08 V, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns) and no operating point for ota_ac with ss devices and bcs passives; these stand in `signoff/pending`.
+The gain rows are the lowest differential DC gain (vod/vid) over the swing that the loop uses, at the output common mode's target and 25 mV either side, from a DC sweep of the open-loop fixture (doc/ota.rst, section 5). The ends of the swing and the zero-swing margin are short where four TATs and two degeneration drops meet a 1.08 V supply (doc/attempts/ota_headroom.rst), and the common mode misses where the CMFB's start-up error, set when the bias starts, is still decaying at its fixed (C1 + C2)/C2 time constant (doc/attempts/cmfb_startup.rst). The logic rows are judged once, without process corners, and the table shows them under tt. The other project rows hold at every corner in the same run: the switch time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.23 to 0.37 ns (0.4 max); S3 is 3.47 to 4.95 times stronger than S4 (3 min); S3 puts 24.3 fC on a held summing node at tt (30 fC max); the phase generator holds gaps of 1.10 to 2.25 ns and a lead of 0.51 to 0.96 ns; the second integrator gives a2 = 0.2492 to 0.2495 and b2 = 0.04190 to 0.04223; the comparator makes no wrong decision. In sd2_ota, the drawn cell alone gives 57.7 to 58.6 dB over the swing. Every planted fault was caught: a second DAC capacitor of two units (`tests/faults/cd2_two_units.patch`) by int2_b2_high (b2 = 0.0835 to 0.0840), a first integrating capacitor of 12 units (`tests/faults/ci1_twelve_units.patch`) by sndr (14.5 to 25.7 dB), the output flop on the rising clock edge (`tests/faults/flop_rising_edge.patch`) by logic_bench (194 failures) and the layout fault of section 3 by LVS. The stretch row sndr_stretch lies above this loop's ideal quantization limit at OSR 64 (about 71 dB) and is printed only.
 
-Run time (DR-11, R-2): the modulator holds 458 kit MOS instances (418 before each phase got its own gap line) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 787 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). One run at tt took 537 to 686 CPU s (`time` around `signoff sim signoff/sd2.toml mod_dc --corner tt -j 1` and copies of the deck, with other simulations on the eight cores; doc/attempts/mod_dc_cpu.rst), and 608 CPU s with the two gap lines (`signoff sim signoff/sd2.toml mod_dc --corner tt --at dcin=0.5 -j 1`, two to three other simulations running), above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. In the CI run above, a mod_dc run at tt took 663 s of wall time with eight runs at once, a model_dc run about 400 s, a model run 59 s and the logic flow 46 s. The whole CI run (empty HOME, 8 cores) took 29 minutes 11 s of wall time and 196 CPU minutes (11,761 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim with little to spare. A second run on a clean clone of f7042cf, which changed only comments and the logic testbench's calls into sd2.flow, printed the same figures (spec/values.csv equal line for line) and ended SIGNOFF PASS for both configurations in 24 minutes 10 s and 162 CPU minutes (9,706 CPU s) while the machine was otherwise idle. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+OUTSIDE
+
+Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 808 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). In the sign-off run of 16e9191 (eight simulations at once on eight cores), a mod_dc run at tt took 715 to 786 s, above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, which took that run's 266 CPU minutes down by about 100. CITIME The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Layout of OTA1
 
