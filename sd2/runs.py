@@ -18,6 +18,8 @@ from pathlib import Path
 CONFIG = "signoff/sd2.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 BENCH_LINE = re.compile(r"^(\w+) (\S+)( [^:]*)?: (.*)$")
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+RANGE = re.compile(rf"^{NUMBER}\.\.{NUMBER}$")
 
 DC_INPUTS = [-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8]
 DC_CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -89,6 +91,10 @@ def bench_figures(text, bench):
             figures = {}
             for item in match.group(4).split(", "):
                 key, _, value = item.partition("=")
+                # a name printed more than once comes as its range, low..high,
+                # which no row reads
+                if RANGE.match(value.strip()):
+                    continue
                 try:
                     figures[key.strip()] = float(value)
                 except ValueError:

@@ -17,6 +17,11 @@ def test_figures_missing_is_an_error():
         bench_figures("row dc_mean, not measured: 1 of 1 runs gave no value\n", "mod_dc")
 
 
+def test_figure_printed_as_a_range_is_left_out():
+    text = "int2_coef tt: a2=0.24954, cm_at=0.030478..0.14559, cm_mv=11.468\n"
+    assert bench_figures(text, "int2_coef") == {"a2": 0.24954, "cm_mv": 11.468}
+
+
 def test_garbled_figure_is_an_error():
     with pytest.raises(RunError):
         bench_figures("mod_dc tt dcin=0.5: mean=abc\n", "mod_dc")
