@@ -202,8 +202,8 @@ targets whose tables are in doc/.
        (doc/failures.rst, 5.9). Its trim cell is now an all-130 nm delay
        cell, its nets carry wire loads, and mod_dc runs with gear and 2 fF
        from every net to ground. Three ff_hot points of the sweep stopped
-       before that shunt and met dc_mean when rerun one by one, but the
-       whole sweep has not been rerun (dc_sweep_ff_hot in signoff/pending)
+       before that shunt; the whole sweep, rerun on commit f6d9192, met
+       dc_mean at all 27 points
      - dc_mean in CI at three inputs a corner; ``make dcsweep`` at nine
        inputs a corner (doc/dc_sweep.rst)
 

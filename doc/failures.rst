@@ -197,8 +197,9 @@ the fix that is now in the design or bench.
   all-130 nm trim cell and 3 fF of wire load on the generator's internal
   nets, the nine CI points all run, and ``make dcsweep`` ran 24 of its 27
   points; three ff_hot runs still stopped (doc/dc_sweep.rst). The cause
-  inside the long-channel delay cells is not found, and those three points
-  stand in signoff/pending. The gaps are now 1.10 to 2.17 ns.
+  inside the long-channel delay cells is not found; with the shunt below,
+  the whole sweep, rerun on commit f6d9192, ran and met dc_mean at all 27
+  points. The gaps are now 1.10 to 2.17 ns.
 
   With ngspice's debug output, the stopped runs print "node vdd is nan":
   the whole solution turns NaN once a delay cell's inner nodes, which hold

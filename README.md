@@ -19,7 +19,7 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/1
 
 ## 2 Results
 
-The figures of the table were printed by CIRUN. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the same figures in a table generated from this run. Every locked row of the specification is met at every corner; the run ends SIGNOFF OPEN because seven of the project's own rows miss and stand in `signoff/pending` with their figures.
+The figures of the table were printed by the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 184e7b7 with an empty HOME, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`), which ended SIGNOFF PASS for sd2_ota and SIGNOFF OPEN for sd2; its figures equal those of the sign-off run of 16e9191 line for line (spec/values.csv), which carried the same circuits. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the same figures in a table generated from this run. Every locked row of the specification is met at every corner; the run ends SIGNOFF OPEN because seven of the project's own rows miss and stand in `signoff/pending` with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,9 +63,9 @@ The project's own rows of the headroom and the common mode, in the same run:
 
 The gain rows are the lowest differential DC gain (vod/vid) over the swing that the loop uses, at the output common mode's target and 25 mV either side, from a DC sweep of the open-loop fixture (doc/ota.rst, section 5). The ends of the swing and the zero-swing margin are short where four TATs and two degeneration drops meet a 1.08 V supply (doc/attempts/ota_headroom.rst), and the common mode misses where the CMFB's start-up error, set when the bias starts, is still decaying at its fixed (C1 + C2)/C2 time constant (doc/attempts/cmfb_startup.rst). The logic rows are judged once, without process corners, and the table shows them under tt. The other project rows hold at every corner in the same run: the switch time constant of S3, the weaker S4 and the 100 ohm reference source with Cs1 is 0.23 to 0.37 ns (0.4 max); S3 is 3.47 to 4.95 times stronger than S4 (3 min); S3 puts 24.3 fC on a held summing node at tt (30 fC max); the phase generator holds gaps of 1.10 to 2.25 ns and a lead of 0.51 to 0.96 ns; the second integrator gives a2 = 0.2492 to 0.2495 and b2 = 0.04190 to 0.04223; the comparator makes no wrong decision. In sd2_ota, the drawn cell alone gives 57.7 to 58.6 dB over the swing. Every planted fault was caught: a second DAC capacitor of two units (`tests/faults/cd2_two_units.patch`) by int2_b2_high (b2 = 0.0835 to 0.0840), a first integrating capacitor of 12 units (`tests/faults/ci1_twelve_units.patch`) by sndr (14.5 to 25.7 dB), the output flop on the rising clock edge (`tests/faults/flop_rising_edge.patch`) by logic_bench (194 failures) and the layout fault of section 3 by LVS. The stretch row sndr_stretch lies above this loop's ideal quantization limit at OSR 64 (about 71 dB) and is printed only.
 
-OUTSIDE
+Outside CI: `make dcsweep` on commit f6d9192 (doc/dc_sweep.rst) met dc_mean at all 27 of its points, the three ff_hot points that had stopped before included. `make crossings` on commit 184e7b7 (doc/crossings.rst) finds OTA1's headroom short at both hot, low-supply crossings (its gain over the swing 54.0 dB at ss, 70 C, 1.08 V and 46.3 dB at ff, 70 C, 1.08 V), OTA2's zero-swing margin short at three crossings, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns), b2 at 0.04300 at ff, 70 C, 1.08 V, the clocked common mode's start-up error at every crossing, and no operating point for the AC benches at three crossings; at ss, 70 C, 1.08 V with a DC input of 0.8 of full scale x1 stays within -0.203 to +0.181 V differential and the mean error is 0.0063. Each stands in `signoff/pending`. `make sine` (sd2/sine.py) is built, but its first transistor run stopped at 22.75 of its 300 us with a time step too small on vdd (doc/failures.rst, 10.5) and needs about 4.6 CPU hours, so the transistor sine record and its comparison with the model (69.0 dB on the same stimulus at tt) stand open in `signoff/pending`.
 
-Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 808 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). In the sign-off run of 16e9191 (eight simulations at once on eight cores), a mod_dc run at tt took 715 to 786 s, above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, which took that run's 266 CPU minutes down by about 100. CITIME The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 808 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 697 to 729 s of wall time, single-threaded (715 to 786 s in the sign-off run of 16e9191), above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, which took a whole sign-off run from 266 CPU minutes (16e9191, which still simulated it twice) to the CI run's figure. The whole CI run (empty HOME, 8 cores, three design runs of `make crossings` and `make dcsweep` sharing the machine for its first 9 minutes) took 27 minutes 37 s of wall time and 164 CPU minutes (9,834 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Layout of OTA1
 
