@@ -65,7 +65,7 @@ The gain rows are the lowest differential DC gain (vod/vid) over the swing that 
 
 Outside CI: `make dcsweep` on commit f6d9192 (doc/dc_sweep.rst) met dc_mean at all 27 of its points, the three ff_hot points that had stopped before included. `make crossings` on commit 184e7b7 (doc/crossings.rst) finds OTA1's headroom short at both hot, low-supply crossings (its gain over the swing 54.0 dB at ss, 70 C, 1.08 V and 46.3 dB at ff, 70 C, 1.08 V), OTA2's zero-swing margin short at three crossings, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns), b2 at 0.04300 at ff, 70 C, 1.08 V, the clocked common mode's start-up error at every crossing, and no operating point for the AC benches at three crossings; at ss, 70 C, 1.08 V with a DC input of 0.8 of full scale x1 stays within -0.203 to +0.181 V differential and the mean error is 0.0063. Each stands in `signoff/pending`. `make sine` (sd2/sine.py) is built, but its first transistor run stopped at 22.75 of its 300 us with a time step too small on vdd (doc/failures.rst, 10.5) and needs about 4.6 CPU hours, so the transistor sine record and its comparison with the model (69.0 dB on the same stimulus at tt) stand open in `signoff/pending`.
 
-Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 808 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 697 to 729 s of wall time, single-threaded (715 to 786 s in the sign-off run of 16e9191), above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, which took a whole sign-off run from 266 CPU minutes (16e9191, which still simulated it twice) to the CI run's figure. The whole CI run (empty HOME, 8 cores, three design runs of `make crossings` and `make dcsweep` sharing the machine for its first 9 minutes) took 27 minutes 37 s of wall time and 164 CPU minutes (9,834 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 808 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 697 to 729 s of wall time, single-threaded (715 to 786 s in the sign-off run of 16e9191), above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, which took a whole sign-off run from 266 CPU minutes (16e9191, which still simulated it twice) to the CI run's figure. The whole CI run (empty HOME, 8 cores, three design runs of `make crossings` and `make dcsweep` sharing the machine for its first 9 minutes) took 27 minutes 37 s of wall time and 164 CPU minutes (9,834 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. A second run on a clean clone of c6a95eb, which changed only the README, the datasheet, doc/ and the project's own rows of `signoff/pending`, printed the same figures (spec/values.csv equal line for line) and ended the same way (SIGNOFF PASS for sd2_ota, OPEN for sd2) in 24 minutes 39 s and 154 CPU minutes (9,235 CPU s) while the machine was otherwise idle. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Layout of OTA1
 
