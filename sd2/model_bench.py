@@ -598,6 +598,19 @@ def bench_dc():
     folder = env["SIGNOFF_DIR"]
     dcin = float(env["SIGNOFF_DCIN"])
 
+    # model, from the zero state over the clocks of the transistor run; it
+    # runs first, while mod_dc's run that this bench reads may still be going
+    values, tables = parameters(env, folder)
+    report(values)
+    binary = build_model(folder)
+    params = write_params(folder, values, tables)
+    skip = round(2e-6 * FS) + bitmean.WARMUP
+    out = run_model(binary, params, os.path.join(folder, "model_bits.txt"), skip + AGREEMENT_WINDOW,
+                    dc=VREF * dcin)
+    bits = read_model_bits(out, skip + AGREEMENT_WINDOW)
+    model_bits = bits[skip:skip + AGREEMENT_WINDOW]
+    model_mean = bitmean.triangular_mean(model_bits)
+
     # transistors: mod_dc's run of the same deck, corner and input, or a run of its own
     shared = shared_run(folder)
     if shared is None:
@@ -610,18 +623,6 @@ def bench_dc():
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     transistor_bits, _ = bitmean.sample_bits(waves, supply, AGREEMENT_WINDOW)
     transistor_mean = bitmean.triangular_mean(transistor_bits)
-
-    # model, from the same start and over the same clocks
-    values, tables = parameters(env, folder)
-    report(values)
-    binary = build_model(folder)
-    params = write_params(folder, values, tables)
-    skip = round(2e-6 * FS) + bitmean.WARMUP
-    out = run_model(binary, params, os.path.join(folder, "model_bits.txt"), skip + AGREEMENT_WINDOW,
-                    dc=VREF * dcin)
-    bits = read_model_bits(out, skip + AGREEMENT_WINDOW)
-    model_bits = bits[skip:skip + AGREEMENT_WINDOW]
-    model_mean = bitmean.triangular_mean(model_bits)
 
     print(f"transistor_mean = {transistor_mean:.6f}")
     print(f"model_mean = {model_mean:.6f}")

@@ -16,9 +16,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/sd2.toml"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
-BENCH_LINE = re.compile(r"^(\w+) (\S+)( [^:]*)?: (.*)$")
 NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")
+BENCH_LINE = re.compile(r"^(\w+) (\S+)( [^:]*)?: (.*)$")
 RANGE = re.compile(rf"^{NUMBER}\.\.{NUMBER}$")
 
 DC_INPUTS = [-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8]
