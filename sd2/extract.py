@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +25,15 @@ MAGIC_TIME = 1800
 SIZE_TOLERANCE = 0.01
 FLAT_TOLERANCE = 0.01
 
+# differential nets, side p first
+PAIRS = (("outp", "outn"), ("foldp", "foldn"), ("inp", "inn"),
+         ("c2tp", "c2tn"), ("c2bp", "c2bn"),
+         ("3pm", "3nm"), ("4pm", "4nm"), ("casp", "casn"), ("2pm", "2nm"),
+         ("1pm", "1nm"), ("5pm", "5nm"), ("degp", "degn"), ("sinkp", "sinkn"))
+SYMMETRY_SHOWN    = 0.5e-15
+SYMMETRY_RELATIVE = 0.05
+SYMMETRY_ABSOLUTE = 1e-15
+
 UNIT_USE  = re.compile(r"^(.+)__(\d+)$")
 DUMMY_USE = re.compile(r"^DUMMY__")
 
@@ -35,11 +45,15 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])
 # Device terminals
 # ----------------------------------------------------------------------------
 
+# The cell holds these four kit devices only. Any other model, or an element
+# that is not a subcircuit call, is refused rather than passed through.
+
 # kind -> terminal count, pair of terminals that may be exchanged
-KINDS = {"mos": (4, (0, 2)), "resistor": (3, (0, 1)), "mim": (2, None)}
-MODELS = {"sg13_lv_nmos": "mos", "sg13_lv_pmos": "mos", "sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos",
-          "rppd": "resistor", "rsil": "resistor", "rhigh": "resistor",
-          "cap_cmim": "mim"}
+KINDS  = {"mos": (4, (0, 2)), "resistor": (3, (0, 1)), "mim": (2, None)}
+MODELS = {"sg13_lv_nmos": "mos",
+          "sg13_lv_pmos": "mos",
+          "rppd":         "resistor",
+          "cap_cmim":     "mim"}
 
 
 class ExtractError(RuntimeError):
@@ -85,7 +99,7 @@ def split_parameters(tokens):
 
 def kind(model):
     if model not in MODELS:
-        raise ExtractError(f"model {model} is not handled")
+        raise ExtractError(f"model {model} is not handled; {CELL} holds {', '.join(MODELS)}")
     return MODELS[model]
 
 
@@ -132,7 +146,10 @@ def read_schematic(path, cell=CELL):
             ports, inside = tokens[2:], True
         elif head == ".ends" and inside:
             inside = False
-        elif inside and tokens[0][0] in "xX":
+        elif inside and tokens[0][0] not in "xX":
+            raise ExtractError(f"{path}:{number}: element {tokens[0]} is not handled; "
+                               f"every device of {cell} is a kit subcircuit (X)")
+        elif inside:
             positional, parameters = split_parameters(tokens[1:])
             model = positional[-1]
             nodes = positional[:-1]
@@ -548,6 +565,110 @@ def summary(result):
 
 
 # ----------------------------------------------------------------------------
+# Symmetry of the differential nets
+# ----------------------------------------------------------------------------
+
+# A coupling to a net that has a partner is compared with the partner's
+# (outp to c2bp against outn to c2bn); a shared net is compared with itself.
+
+def asymmetric(one, two):
+    difference = abs(one - two)
+    return difference > SYMMETRY_ABSOLUTE or difference > SYMMETRY_RELATIVE * max(one, two)
+
+
+@dataclass
+class Coupling:
+    nets: tuple
+    farads: tuple
+
+    @property
+    def flagged(self):
+        return asymmetric(*self.farads)
+
+
+@dataclass
+class PairSymmetry:
+    sides: tuple
+    couplings: list
+    totals: tuple
+
+    @property
+    def flagged(self):
+        return asymmetric(*self.totals) or any(coupling.flagged for coupling in self.couplings)
+
+
+def symmetry(kept, nets, pairs=PAIRS):
+    known = set(nets)
+    missing = [net for pair in pairs for net in pair if net not in known]
+    if missing:
+        raise ExtractError(f"differential nets not in the schematic: {', '.join(missing)}")
+    partner = {}
+    for one, two in pairs:
+        for net, other in ((one, two), (two, one)):
+            if net in partner:
+                raise ExtractError(f"net {net} is in two differential pairs")
+            partner[net] = other
+
+    coupled = {}
+    for (first, second), farad in kept.items():
+        coupled.setdefault(first, {})[second] = farad
+        coupled.setdefault(second, {})[first] = farad
+
+    order = {net: index for index, net in enumerate(nets)}
+    reports = []
+    for one, two in pairs:
+        near, far = coupled.get(one, {}), coupled.get(two, {})
+        others = set(near) | {partner.get(net, net) for net in far}
+        couplings = []
+        for other in sorted(others, key=order.get):
+            mirror = partner.get(other, other)
+            farads = near.get(other, 0.0), far.get(mirror, 0.0)
+            if max(farads) > SYMMETRY_SHOWN:
+                couplings.append(Coupling((other, mirror), farads))
+        couplings.sort(key=lambda coupling: -max(coupling.farads))
+        reports.append(PairSymmetry((one, two), couplings, (sum(near.values()), sum(far.values()))))
+    return reports
+
+
+def coupling_label(coupling):
+    other, mirror = coupling.nets
+    return other if other == mirror else f"{other} / {mirror}"
+
+
+def render_symmetry(reports, cell, layout, schematic_path):
+    legend = (f"Wiring capacitance of the differential nets of {cell} in fF. The coupling of one side "
+              "to a net is set against the other side's coupling to that net's partner, or to the same "
+              "net where the net is shared. A coupling is listed where either side exceeds "
+              f"{SYMMETRY_SHOWN * 1e15:g} fF, and a star marks a difference of more than "
+              f"{SYMMETRY_RELATIVE * 100:g}% of the larger side or more than {SYMMETRY_ABSOLUTE * 1e15:g} fF.")
+    lines = [f"Generated by sd2.extract (python3 -m sd2.extract) from {layout} and {schematic_path}. Do not edit.",
+             ""] + textwrap.wrap(legend, 78)
+    width = max([len(coupling_label(coupling)) for report in reports for coupling in report.couplings]
+                + [len("coupled to")])
+
+    for report in reports:
+        one, two = report.sides
+        stars = sum(coupling.flagged for coupling in report.couplings)
+        verdict = "asymmetric" if report.flagged else "symmetric"
+        lines += ["",
+                  f"{one} / {two}: {verdict}, {stars} of {len(report.couplings)} couplings starred",
+                  f"  {'coupled to':<{width}} {one:>9} {two:>9} {'difference':>10}"]
+        rows = [(coupling_label(coupling), coupling.farads) for coupling in report.couplings]
+        rows.append(("total", report.totals))
+        for label, (near, far) in rows:
+            mark = "  *" if asymmetric(near, far) else ""
+            lines.append(f"  {label:<{width}} {near * 1e15:9.3f} {far * 1e15:9.3f} "
+                         f"{abs(near - far) * 1e15:10.3f}{mark}")
+
+    flagged = [f"{report.sides[0]}/{report.sides[1]}" for report in reports if report.flagged]
+    closing = f"{len(flagged)} of {len(reports)} pairs asymmetric"
+    if flagged:
+        closing += ": " + ", ".join(flagged)
+    lines += ["", closing, ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 # Magic
 # ----------------------------------------------------------------------------
 
@@ -645,6 +766,9 @@ def main(argv=None):
     parser.add_argument("--out", default=OUTPUT)
     parser.add_argument("--netlist", help="Magic's hierarchical netlist, read instead of running Magic")
     parser.add_argument("--flat", help="Magic's flat netlist, to compare capacitance with")
+    parser.add_argument("--pairs", nargs="*", metavar="P/N",
+                        help="differential nets of the symmetry table, written beside --out "
+                             "(default: those of sd2_ota; none given: no table)")
     args = parser.parse_args(argv)
 
     try:
@@ -666,16 +790,38 @@ def main(argv=None):
             if abs(total - result.raw) > FLAT_TOLERANCE * max(total, 1e-18):
                 raise ExtractError(f"the flattened hierarchy holds {result.raw * 1e15:.3f} fF, "
                                    f"Magic's flat netlist {total * 1e15:.3f} fF")
+        pairs = PAIRS if args.pairs is None else parse_pairs(args.pairs)
+        reports = symmetry(kept, schematic.nets(), pairs) if pairs else None
+
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(render(schematic, kept, result, source, args.schematic, out.name))
+        if reports is not None:
+            table = out.parent / f"{args.cell}.symmetry.txt"
+            text = render_symmetry(reports, args.cell, source, args.schematic)
+            table.write_text(text)
     except ExtractError as error:
         print(f"sd2.extract: error: {error}", file=sys.stderr)
         return 1
     print(f"{args.cell} merged from {source}")
     print("\n".join("  " + row for row in summary(result)))
     print(f"written {out}")
+    if reports is not None:
+        # the table without its generated-file line
+        print()
+        print(text.split("\n", 2)[2], end="")
+        print(f"written {table}")
     return 0
+
+
+def parse_pairs(words):
+    pairs = []
+    for word in words:
+        nets = word.split("/")
+        if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+            raise ExtractError(f"'{word}' is not a pair of nets P/N")
+        pairs.append(tuple(nets))
+    return pairs
 
 
 if __name__ == "__main__":
