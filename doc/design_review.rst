@@ -101,10 +101,11 @@ ff_hot unless the row says otherwise.
        every bench of signoff/sd2.toml that holds OTA1 simulates its
        extracted netlist, so ota_gain (now the lowest gain over the
        swing), ota_pm, settling and the common-mode rows are judged on it.
-       The drawn cell is still the netlist-driven first cut, which the
-       review found asymmetric (R-14, R-15, open)
-     - signoff/sd2_ota.toml (DRC, LVS, row ota_gain from ota_dc_gain);
-       ota_ac and int1_step in signoff/sd2.toml
+       The cell is drawn by a script written for it, with its halves
+       mirrored (R-14, R-15)
+     - signoff/sd2_ota.toml (DRC, LVS, rows ota_gain from ota_dc_gain
+       and cm_shift from ota_cm_shift); ota_ac and int1_step in
+       signoff/sd2.toml
    * - R2-2
      - A final value taken at the end of a 33 ns phi2 hides a slow tail
      - blocks settling
@@ -262,14 +263,22 @@ to R-18), and a second reading of the changed plan added R-19 to R-23.
    * - R-14
      - The drawn CMFB puts 23 to 25 fF of wiring beside C2 on one side
      - +103 mV common-mode shift on the extracted OTA
-     - not mended here: the cell is to be redrawn by a script written for
-       it (open)
-     - none yet; the cm_shift_mv row comes with the redrawn cell
+     - the halves mirrored about the centre line, C1, C2 and the switches
+       in a column outside each output, the clock lines in a bus under a
+       vss track; the C2 plates see 10.3 to 10.7 fF on either side and the
+       shift is 0.010 to 0.030 mV (doc/ota.rst, section 6)
+     - cm_shift (ota_cm_shift) in signoff/sd2_ota.toml at every corner;
+       the symmetry table of make extract
    * - R-15
      - The layout script is a netlist-driven generator with a greedy router
      - against the plan's layout rule
-     - not mended here (open)
-     - none yet
+     - layout/sd2_ota.tcl places rows and writes routes for this cell
+       (Metal3 verticals chosen per net in a table), with no netlist
+       parser or track packing; the cell is 19,026 um2, a third of the
+       first cut but above half of 23,608 um2; sd2/extract.py takes only
+       the cell's four device kinds
+     - DRC, LVS, cm_shift and ota_gain in signoff/sd2_ota.toml; the
+       planted fault cascode_gate_on_vcn (LVS)
    * - R-16
      - The model clipped at 10% of the OTA's gain and kept full gain below
        it
@@ -303,9 +312,9 @@ to R-18), and a second reading of the changed plan added R-19 to R-23.
    * - R-21
      - A shift row at 0.4 V lies outside the swing budget
      - would measure headroom, not layout
-     - the row comes with the redrawn cell (R-14) over +-0.2 V; the
+     - cm_shift_mv over +-0.2 V on the extracted cell, at most 10 mV; the
        absolute common mode is held by cm_mv
-     - int1_cm, int2_cm in CI
+     - cm_shift in signoff/sd2_ota.toml; int1_cm, int2_cm in CI
    * - R-22
      - Doubling C2 adds 15 to 30% of load that the settling budget does
        not count

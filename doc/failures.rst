@@ -382,3 +382,29 @@ the fix that is now in the design or bench.
   earlier starts were stopped by the run's own set-up: a record on bin 5,
   whose window lobe overlaps that of DC, which sd2/sndr.py refuses, and a
   deck whose three nbits lines were not all rewritten.
+
+11 Drawn OTA1
+=============
+
+11.1 One-sided CMFB wiring moved the output common mode
+  The first drawing of OTA1 was written by a script that read the netlist,
+  gave each net a track and packed the Metal3 trunks in one channel in the
+  order they came. Its merged extraction put up to 79 fF of wiring on one
+  C2 plate (cmfb to c2tn, vbr to c2bp, outn to c2bn) and under 1 fF on the
+  matching plate of the other half, beside a C2 of 14.9 fF. With the
+  clocked CMFB the output common mode followed the differential output by
+  39.7 mV at tt for +-0.2 V (ota_cm_shift), against 0.14 mV on the
+  schematic; the gain benches hid it because they replace the CMFB with an
+  ideal fixture. Removing the extracted capacitors of the C2 plates
+  brought it to 0.38 mV. Fix: the cell drawn again by a script written for
+  it, with the halves mirrored and C1, C2 and the switches in a column
+  outside each output; the shift is 0.010 to 0.030 mV, and the cm_shift
+  row of signoff/sd2_ota.toml holds it under 10 mV at every corner.
+
+11.2 Turned resistors wired at the wrong ends
+  The first build of the new script placed the bias resistors turned by
+  90 degrees with their terminals turned counter-clockwise, where Magic's
+  getcell turns clockwise, so the ends of XRR and XRN met one track and LVS
+  found vbrr and vcnr joined. Fix: the terminal turn follows Magic's sense,
+  and XRB and XRR are turned by 270 degrees so that each end faces its own
+  vertical.

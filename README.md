@@ -69,7 +69,7 @@ Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 6
 
 ## 3 Layout of OTA1
 
-OTA1 (`sd2_ota`) and its CMFB are drawn by `layout/sd2_ota.tcl`, a Magic script that places every unit of every instance from the kit's device generators: the MD and MS units of each TAT interdigitated, the input pair as a common-centroid array over two rows with dummies at the row ends inside its own ring of substrate ties, the slices of the two halves alternating, and the CMFB capacitors as unit rows. `make layout` writes `build/layout/sd2_ota.gds`, and `make extract` runs Magic's extraction and merges the drawn units back into the schematic's instances with the wiring capacitance kept (`sd2/extract.py`), so that every bench simulates the drawn cell with the schematic's 167 instances and mismatch draws. The configuration `signoff/sd2_ota.toml` (kind analog) checks the cell alone: zero DRC errors in the kit's deck, an LVS match, its differential DC gain over a +-0.2 V output at every corner (57.7 to 58.6 dB, at least 50; run of section 2), and a planted layout fault (a PMOS cascode gate wired to the NMOS cascode bias, `tests/faults/cascode_gate_on_vcn.patch`) that LVS catches. The cell measures 212.1 x 266.1 um (56,421 um2) with 6,187 fF of wiring capacitance; it is the netlist-driven first cut with unpacked rows, which the long resistors of the headroom changes (doc/ota.rst, section 6) more than doubled, and its redraw by a script written for this cell, mirrored about its centre line, is open (`signoff/pending`). `make layout-plot` renders `doc/sd2_ota_layout.png`, and `doc/ota.rst` (section 6) gives the figures of the extracted cell.
+OTA1 (`sd2_ota`) and its CMFB are drawn by `layout/sd2_ota.tcl`, a Magic script written for this cell: the P half left of the centre line and the N half its mirror image, rows and Metal3 verticals placed per net by hand, the MD and MS units of each TAT interdigitated, the input pair as a common-centroid array over two rows with dummies inside its own ring of substrate ties, C1, C2 and the CMFB switches in a column outside each output, and the clock lines in a bus under a vss track. `make layout` writes `build/layout/sd2_ota.gds`, and `make extract` runs Magic's extraction, merges the drawn units back into the schematic's instances with the wiring capacitance kept (`sd2/extract.py`), so that every bench simulates the drawn cell with the schematic's 167 instances and mismatch draws, and prints a symmetry table of the differential nets' wiring. The configuration `signoff/sd2_ota.toml` (kind analog) checks the cell alone: zero DRC errors in the kit's deck, an LVS match, its differential DC gain over a +-0.2 V output at every corner (at least 50 dB), the shift of its clocked output common mode over that swing (`benches/ota_cm_shift.sp`, at most 10 mV), and a planted layout fault (the PMOS cascodes' drain-side gates wired to the NMOS cascode bias, `tests/faults/cascode_gate_on_vcn.patch`) that LVS catches. The cell measures 96.4 x 197.4 um (19,026 um2, a third of the first cut's 56,421 um2) with 2,279 fF of wiring capacitance, and its common mode moves by 0.010 to 0.030 mV over the swing (0.14 to 0.24 mV on the schematic, 38.9 to 40.2 mV on the first cut; `signoff sim` at each corner on commit cf79f83). `make layout-plot` renders `doc/sd2_ota_layout.png`, and `doc/ota.rst` (section 6) gives the figures and the symmetry table of the extracted cell.
 
 ## 4 Real-number model
 
