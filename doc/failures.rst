@@ -382,6 +382,9 @@ the fix that is now in the design or bench.
   earlier starts were stopped by the run's own set-up: a record on bin 5,
   whose window lobe overlaps that of DC, which sd2/sndr.py refuses, and a
   deck whose three nbits lines were not all rewritten.
+  Three more runs of the same deck with trapezoidal integration (2 fF or
+  3 fF on every net, a 2 ns or 1.9 ns maximum step) stopped at 146.49,
+  125.44 and 89.02 us with the same NaN (doc/attempts/sine_record.rst).
 
 11 Drawn OTA1
 =============

@@ -75,16 +75,31 @@ def transistor_run(out):
     long.mkdir(parents=True, exist_ok=True)
     (long / "cells.spice").write_text((folder / "cells.spice").read_text())
     (long / "run.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str((short / "spice").resolve()), OMP_NUM_THREADS="1")
+
+    # ngspice out of batch mode, and without norefvalue, prints the simulated
+    # time as it goes, which is the only progress a run of hours gives
+    init = (short / "spice" / ".spiceinit").read_text()
+    (long / "spice").mkdir(exist_ok=True)
+    (long / "spice" / ".spiceinit").write_text(re.sub(r"(?m)^set norefvalue\n", "", init))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str((long / "spice").resolve()), OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(long / "run.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=long, env=env, stdout=log, stderr=subprocess.STDOUT)
+        code = subprocess.call(["ngspice", "run.sp"], cwd=long, env=env, stdin=subprocess.DEVNULL,
+                               stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (long / "cpu.txt").write_text(f"{cpu:.0f}\n")
     if code != 0:
         raise SineError(f"ngspice stopped with code {code}; see {long / 'run.log'}")
+    stopped(long / "run.log")
     return long, cpu
+
+
+def stopped(log):
+    """Out of batch mode ngspice ends with code 0 after a stop, so its log is read."""
+    text = Path(log).read_text(errors="replace")
+    if re.search(r"Timestep too small|simulation\(s\) aborted", text):
+        raise SineError(f"the transient stopped before its end; see {log}")
 
 
 def transistor_bits(folder):
@@ -190,6 +205,7 @@ def main(argv=None):
             if not cpu_file.exists():
                 raise SineError(f"--reuse needs {cpu_file}")
             cpu = float(cpu_file.read_text().split()[0])
+            stopped(long / "run.log")
         else:
             long, cpu = transistor_run(out)
         on_transistors = transistor_bits(long)

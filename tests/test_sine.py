@@ -2,11 +2,15 @@
 # test_sine.py  stimulus and read-out of the sine record (make sine)
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sd2 import bitmean, sine, sndr
 from test_sndr import modulator
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_input_is_a_coherent_bin_inside_the_band():
@@ -34,3 +38,9 @@ def test_transistor_bits_of_a_truncated_run_fail(tmp_path):
     (tmp_path / "bits.txt").write_text("time v(clk) v(rst_n) v(bs)\n0 0 0 0\n1e-9 1.2 0 0\n")
     with pytest.raises(bitmean.BitstreamError):
         sine.transistor_bits(tmp_path)
+
+
+def test_a_stopped_transient_fails_though_ngspice_ends_with_code_zero():
+    with pytest.raises(sine.SineError):
+        sine.stopped(CASES / "sine_stopped.log")
+    sine.stopped(CASES / "sine_finished.log")

@@ -249,3 +249,56 @@ which the ``sed`` line replaces in each copy.
 Two Magic extractions of the same layout can differ in the last digit of a
 wiring capacitor (6.88411 against 6.8841 fF between vdd and degp), so a
 rerun of an unchanged drawing may move a figure in its last digit.
+
+6 Redrawn cell
+==============
+
+The comparison of sections 1 to 3 was rerun with the commands of section 5
+on the drawing of commit cf79f83, the cell written for this OTA with its
+halves mirrored (doc/ota.rst, section 6). The merged netlist holds 167
+instances and 491 wiring capacitors with 2,279 fF, and signoff's own flat
+extraction 567 capacitors with 2,325 fF. The table gives the loop figures
+of ota_ac at tt, 1.2 V and 27 C. The schematic row is that of section 2,
+whose circuit is unchanged. The rerun was stopped in the flat run, which
+again spent its time in the DC part after its AC measures, so the
+schematic's command of section 5 was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist (case, run NAME)
+     - UGF, integration (MHz)
+     - PM, integration (deg)
+     - UGF, hold (MHz)
+     - PM, hold (deg)
+     - CM loop PM (deg)
+   * - merged, pre_layout=0 (a, pl0)
+     - 189.36
+     - 65.46
+     - 181.69
+     - 67.44
+     - 95.95
+   * - merged, pre_layout=1 (b, pl1)
+     - 168.64
+     - 62.99
+     - 161.75
+     - 64.99
+     - 98.28
+   * - signoff's own, flat (c, own)
+     - 188.87
+     - 65.49
+     - 181.26
+     - 67.47
+     - 95.86
+   * - schematic (section 2)
+     - 186.91
+     - 65.50
+     - 177.32
+     - 67.82
+     - 98.28
+
+pre_layout=0 stays: the merged netlist is within 0.3% of signoff's own
+extraction in both unity-gain frequencies and within 0.03 degrees in both
+phase margins, where pre_layout=1 is 11% low. The redrawn cell's wiring
+leaves the loop where the schematic has it (189 against 187 MHz), against
+the 39% that the first cut's 6,187 fF took off.
