@@ -50,10 +50,11 @@ XLOAD bs_q clk bs rst_n vdd vss sg13g2_dfrbpq_1
 * Step control from measured runs (doc/attempts/mod_dc_cpu.rst). Gear, because
 * trapezoidal runs stopped at the phase generator's delay line at every corner
 * (doc/failures.rst, 5.9). The figure is a count of bits.
-* cshunt puts 2 fF from every net to ground, the least wiring a net has. The
-* delay cells' inner nodes otherwise hold only transistor charge, cross within
-* one step, and leave the MOS model evaluating to NaN.
-.options reltol=1e-3 method=gear cshunt=2e-15
+* cshunt puts 3 fF from every net to ground, about the least wiring a net
+* has. The delay cells' inner nodes otherwise hold only transistor charge,
+* cross within one step, and leave the MOS model evaluating to NaN. With the
+* redrawn OTA1, 2 fF stopped one of the nine CI runs (mod_dc_cpu.rst, 8).
+.options reltol=1e-3 method=gear cshunt=3e-15
 .meas tran isup avg i(VSUP) from={tstart} to={trelease + (16.5 + nbits)*tclk}
 .meas tran power_mw param='-isup*vdd*1e3'
 * x1's swing, differential and on each side, at the window start and over it

@@ -36,6 +36,7 @@ AGREEMENT_WINDOW = bitmean.WINDOW
 # where signoff has one in the sibling folder; it checks for the end of that
 # run this many times, this many seconds apart
 SHARED_CHECKS = 360
+SHARED_GRACE  = 30             # checks after ngspice has ended
 SHARED_STEP_S = 10
 SNDR_SAMPLES = 65536
 SEED = 1
@@ -580,15 +581,24 @@ def shared_run(folder):
     return other if os.path.isdir(other) else None
 
 
-def wait_for_shared(other, checks=SHARED_CHECKS, step=SHARED_STEP_S):
+def wait_for_shared(other, checks=SHARED_CHECKS, step=SHARED_STEP_S, grace=SHARED_GRACE):
     """bits.txt of mod_dc's run once its read-out has ended; a failed or unfinished run fails."""
     post = os.path.join(other, "post.log")
+    log = os.path.join(other, "run.log")
+    ended = 0
     for _ in range(checks):
         text = open(post).read() if os.path.isfile(post) else ""
         if re.search(r"(?m)^error = ", text):
             return os.path.join(other, "bits.txt")
         if re.search(r"(?m)^error: ", text):
             raise BenchError(f"mod_dc's run in {other} failed: {text.strip().splitlines()[-1]}")
+
+        # signoff writes no read-out for a run that ngspice ended in error
+        run = open(log, errors="replace").read() if os.path.isfile(log) else ""
+        if re.search(r"(?m)^ngspice-\d+ done", run):
+            ended += 1
+            if ended > grace:
+                raise BenchError(f"mod_dc's run in {other} ended without its read-out; see {log}")
         time.sleep(step)
     raise BenchError(f"mod_dc's run in {other} had not ended after {checks} checks")
 

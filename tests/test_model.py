@@ -369,3 +369,11 @@ def test_shared_run_read_only_once_it_has_ended(tmp_path):
         model_bench.wait_for_shared(str(other), checks=2, step=0)
     (other / "post.log").write_text("bitstream: 1010\nmean = 0.000481\nerror = 0.000481\n")
     assert model_bench.wait_for_shared(str(other), checks=2, step=0) == str(other / "bits.txt")
+
+
+def test_shared_run_that_ngspice_ended_without_a_read_out_fails(tmp_path):
+    other = tmp_path / "mod_dc" / "ff_hot_dcin_0.0"
+    other.mkdir(parents=True)
+    (other / "run.log").write_text(open(os.path.join(CASES, "sine_stopped.log")).read())
+    with pytest.raises(model_bench.BenchError, match="without its read-out"):
+        model_bench.wait_for_shared(str(other), checks=5, step=0, grace=2)

@@ -373,3 +373,39 @@ at its corners against the figures it gave before:
      - 64-bit window, half of mod_dc's (doc/model.rst)
      - agreement 0.0019 at tt, +0.5
      - 376
+
+8 Redrawn OTA1, and 3 fF on every net
+=====================================
+
+With the redrawn OTA1 (commit f1d4d9e) the CI run stopped mod_dc at
+ff_hot, dcin 0 at 2.14 us with the NaN of section 5, and model_dc, which
+reads that run's bits, waited for a read-out that signoff never wrote. The
+other eight runs went through. The stop follows the step sequence, so it
+moves with every change of the netlist.
+
+A deck that repeats a stopped run from the start with trapezoidal
+integration ran that case to the end (12.51 us, 649 CPU s in all, error
+0.000481), but signoff reads the first run's "Timestep too small" in the
+log and gives the row no value, so the repeat was dropped. The nine CI
+points were then run with two fixed settings, four to ten simulations at
+once on the eight cores (``signoff sim signoff/sd2.toml mod_dc -j 4`` on
+clones of commit d8ccddb with the setting changed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control (reltol 1e-3, 2 ns maximum step)
+     - Result
+     - Errors
+   * - trapezoidal, 2 fF on every net
+     - ff_hot, dcin +0.5 stopped at 7.65 us
+     - 0 to 0.000481 in the eight that ran
+   * - gear, 3 fF on every net
+     - all nine ran to the end
+     - 0.000481 to 0.000962
+
+mod_dc runs with gear and 3 fF on every net. This is a choice that runs
+the nine points of this netlist, not a cure: the sine record stopped in
+every long run (doc/attempts/sine_record.rst). model_dc no longer waits
+when ngspice has ended without a read-out: 30 checks after the end it
+fails.

@@ -19,24 +19,24 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/1
 
 ## 2 Results
 
-The figures of the table were printed by the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit 184e7b7 with an empty HOME, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`), which ended SIGNOFF PASS for sd2_ota and SIGNOFF OPEN for sd2; its figures equal those of the sign-off run of 16e9191 line for line (spec/values.csv), which carried the same circuits. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the same figures in a table generated from this run. Every locked row of the specification is met at every corner; the run ends SIGNOFF OPEN because seven of the project's own rows miss and stand in `signoff/pending` with their figures.
+The figures of the table were printed by the CI run of 2026-12-24 on a clean clone of commit f1d4d9e (`.ci/run` with an empty HOME, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`, OTA1 redrawn), which ended SIGNOFF PASS for sd2_ota, except the rows of mod_dc: that run stopped mod_dc at ff_hot, dcin 0 with the delay-cell NaN (doc/failures.rst, 5.9), and the rows marked mod_dc come from `signoff sim signoff/sd2.toml mod_dc -j 4` with the 3 fF on every net that mod_dc now carries (doc/attempts/mod_dc_cpu.rst, section 8), and model_agreement from the CI run of 184e7b7 on the first drawing. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the figures of the CI run of 184e7b7 on the first drawing of OTA1 and is not yet regenerated. Every locked row of the specification is met at every corner in these runs; the project's own rows that miss stand in `signoff/pending` with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0.00048, 0.00048 | | | extracted | mod_dc, CI | met |
-| dc_mean, mean error at every corner | 0.015 max | as above | 0.00144, 0, 0.00048 | 0.00096, 0, 0 | extracted | mod_dc, CI | met |
-| power | 1.5 mW max | 0.893 mW | | | extracted | mod_dc, CI | met |
+| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00096, 0.00048, 0.00048 | | | extracted | mod_dc | met |
+| dc_mean, mean error at every corner | 0.015 max | as above | 0.00096, 0.00048, 0.00096 | 0.00096, 0.00048, 0.00096 | extracted | mod_dc | met |
+| power | 1.5 mW max | 0.896 mW | | | extracted | mod_dc | met |
 | ota_gain, OTA1 lowest differential DC gain over +-0.2 V | 50 dB min | 58.5 dB | 60.2 dB | 57.2 dB | extracted | ota_ac, CI | met |
-| ota_pm, OTA1 phase margin, lower state | 60 deg min | 67.4 deg | 68.7 deg | 66.5 deg | extracted | ota_ac, CI | met |
-| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 95.4 deg | 94.7 deg | 96.4 deg | extracted | ota_ac, CI | met |
-| settling, 0.4 V step to 0.1% | 30 ns max | 11.8 ns | 23.8 ns | 8.6 ns | extracted | int1_step, CI | met |
-| ota_offset, sigma of 30 samples | 3 mV max | 2.42 mV | | | extracted | ota_offset, CI | met |
+| ota_pm, OTA1 phase margin, lower state | 60 deg min | 65.5 deg | 74.7 deg | 64.8 deg | extracted | ota_ac, CI | met |
+| ota_cm_pm, OTA1 common-mode margin | 45 deg min | 96.0 deg | 122.5 deg | 96.1 deg | extracted | ota_ac, CI | met |
+| settling, 0.4 V step to 0.1% | 30 ns max | 8.1 ns | 10.6 ns | 8.0 ns | extracted | int1_step, CI | met |
+| ota_offset, sigma of 30 samples | 3 mV max | 2.47 mV | | | extracted | ota_offset, CI | met |
 | ota2_pm, OTA2 phase margin, lower state | 60 deg min | 63.4 deg | 63.8 deg | 62.2 deg | schematic | ota2_ac, CI | met |
 | ota2_cm_pm, OTA2 common-mode margin | 45 deg min | 88.4 deg | 88.4 deg | 88.7 deg | schematic | ota2_ac, CI | met |
 | bias_startup | 2 us max | 0.92 us | 1.07 us | 0.91 us | extracted (OTA1 as a load) | bias_start, CI | met |
 | ota1_noise, OTA1 input noise at 1 kHz (estimate) | 330 nV/rtHz max | 153 | 153 | 152 | extracted | ota_noise, CI | met |
-| sndr, peak SNDR | 66 dB min | 71.3 dB | 70.8 dB | 71.5 dB | model | model, CI | met |
-| sndr_stretch | 72 dB min, gates nothing | 71.3 dB | 70.8 dB | 71.5 dB | model | model, CI | missed, printed |
+| sndr, peak SNDR | 66 dB min | 71.3 dB | 71.6 dB | 70.7 dB | model | model, CI | met |
+| sndr_stretch | 72 dB min, gates nothing | 71.3 dB | 71.6 dB | 70.7 dB | model | model, CI | missed, printed |
 | model_agreement, at -0.5, 0, +0.5 | 0.01 max | 0, 0.00048, 0 | 0.00144, 0, 0 | 0.00096, 0, 0.00048 | model and extracted | model_dc, CI | met |
 | logic_bench, testbench failures, RTL and gates | 0 max | 0 | | | logic | logic_tb, CI | met |
 | logic_reset, unknown outputs after release | 0 max | 0 | | | logic | logic_tb, CI | met |
@@ -56,8 +56,8 @@ The project's own rows of the headroom and the common mode, in the same run:
 | ota2_gain_ss_hot, ota2_gain_ff_low, at the two crossings | 40 dB min | 51.3 and 48.0 dB | | | schematic | met |
 | ota2_vds_margin, OTA2 at zero and +-0.16 V | 0 mV min | 51.6 mV | 46.5 mV | 24.8 mV | schematic | met |
 | ota2_vds_margin_zero, OTA2 at zero output | 50 mV min | 64.1 mV | 46.5 mV | 67.3 mV | schematic | missed, pending |
-| int1_cm, x1's common mode at clocks 31 to 38 | 25 mV max | 54.9 mV | 136 mV | 25.4 mV | extracted | missed, pending |
-| int1_cm_release, clocks 26 to 28 | 25 mV max | 73.2 mV | 183 mV | 20.8 mV | extracted | missed, pending |
+| int1_cm, x1's common mode at clocks 31 to 38 | 25 mV max | 58.8 mV | 105 mV | 10.6 mV | extracted | missed, pending |
+| int1_cm_release, clocks 26 to 28 | 25 mV max | 94.9 mV | 173 mV | 19.0 mV | extracted | missed, pending |
 | int2_cm, x2's common mode at clocks 58 to 64 | 25 mV max | 11.5 mV | 19.2 mV | 3.4 mV | schematic OTA2 | met |
 | int2_cm_release, clocks 26 to 28 | 25 mV max | 56.3 mV | 120 mV | 7.7 mV | schematic OTA2 | missed, pending |
 
