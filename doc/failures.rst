@@ -213,7 +213,8 @@ the fix that is now in the design or bench.
   it (section 6 there). With the redrawn OTA1 the CI run of commit
   f1d4d9e stopped at ff_hot, dcin 0 (2.14 us) all the same, and mod_dc
   now puts 3 fF on every net, with which the nine CI points run (section 8
-  there); the cause is still not found.
+  there). The cause is traced to the kit PSP103 having no Newton step
+  limiting (doc/attempts/sine_record.rst, section 3).
 
   A side finding: with trapezoidal integration, two delay cells driven
   alone ring between 1.07 and 1.26 V on a 1.2 V rail, one step up and the

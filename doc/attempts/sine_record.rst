@@ -72,3 +72,33 @@ node, which the kit's quasi-static models allow because their charges
 follow their node voltages, needs every node saved at the restart point.
 The stop inside the delay cells is traced in doc/attempts/mod_dc_cpu.rst,
 section 5, but its cause in the MOS model's evaluation is not found.
+
+3 The stop traced
+=================
+
+A reduced deck stops within two CPU minutes: mod_dc's deck with gear, a
+truncation tolerance of 20, no added capacitance and 140 bits stops at
+3.082 us, and a deck of the phase generator alone, with the comparator and
+the integrators' switches as gate loads, at 12.50 us. Both print "node vdd
+is nan" before the stop, at the same time point in every repeat. A local
+build of the kit's PSP103 source with print-only checks followed the
+divergence: at a clock edge the first Newton update from the accepted
+solution sends phase-generator nodes to -12 to +3.7 V, the next iterations
+reach 31 V, 5.6 kV and about 1e7 V, and there the JUNCAP2 junction currents
+of 223 devices turn NaN while the channel current and charges are still
+finite. The kit's PSP103 has no Newton step limiting, and an OSDI device
+starts each retry from the previous iterate, so every shorter step
+evaluates the NaN again. The sparse solver, a lower iteration limit and the
+instance parameters that the kit's subcircuit passes change nothing.
+
+``sim/psp103_limit`` rebuilds the kit's PSP103 source with the usual SPICE
+limiting (fetlim on Vgs and Vgd, pnjlim on the bulk and junction voltages,
+raw voltages at the initial point) with openvaf-r. A time point is
+accepted only when no limiter is active, so converged solutions are those
+of the kit's model: a bench of the delay cells and an inverter matches the
+kit's binary to 1e-10 V on the same time points in transient and to
+1.7e-9 V in DC. With it the reduced deck ran 400 bits to the end (31.2 us,
+1,425 CPU s) and the deck of attempt 4 went past its stop at 89.02 us
+(89.17 us, 3,883 CPU s, at the end of its shortened run). Gear decks cost
+1.3 to 1.5 times more CPU. Neither the record of 300 us nor the CI benches
+have been run with it yet.

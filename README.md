@@ -102,6 +102,7 @@ Two longer design runs stay outside CI and write their tables to `doc/`, failure
 |---|---|
 | `circuits/` | One block a file: `sd2_ota`, `sd2_ota2`, `sd2_bias`, `sd2_comparator`, `sd2_clkgen`, the five switch cells, the two integrators and the top `sd2_modulator` |
 | `layout/` | The Magic script that draws `sd2_ota`, and the GDS fix-up it needs |
+| `sim/` | A Newton-limited build of the kit's PSP103 for the long modulator runs outside CI (doc/attempts/sine_record.rst, section 3) |
 | `model/` | The real-number SystemVerilog model: the loop and its driver with ideal phases |
 | `rtl/` | The logic in SystemVerilog and its testbench |
 | `flow/` | The OpenROAD-flow-scripts configuration, constraints and hooks of the logic |
