@@ -138,11 +138,13 @@ named in its caption.
 ========
 
 OTA1 and its common-mode feedback are drawn in Magic by
-``layout/sd2_ota.tcl`` with the kit's device generators. The cell measures
-212.1 x 266.1 um as ``make layout`` draws it, and its extracted netlist
-carries 6,187 fF of wiring capacitance (``make extract``); it is a first
-cut whose redraw is open. The other blocks
-are schematics simulated with estimated wire loads.
+``layout/sd2_ota.tcl`` with the kit's device generators, its two halves
+mirrored about the centre line. The cell measures 96.4 x 197.4 um
+(19,026 um2) as ``make layout`` draws it, and its extracted netlist
+carries 2,279 fF of wiring capacitance (``make extract``). Its output
+common mode moves by at most 0.030 mV over a +-0.2 V differential output
+(ota_cm_shift, doc/ota.rst section 6). The other blocks are schematics
+simulated with estimated wire loads.
 
 .. figure:: sd2_ota_layout.png
 

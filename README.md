@@ -19,13 +19,13 @@ Cu is a cap_cmim of 7 x 7 um (about 74.6 fF). The coefficients are a1 = b1 = 1/1
 
 ## 2 Results
 
-The figures of the table were printed by the CI run of 2026-12-24 on a clean clone of commit f1d4d9e (`.ci/run` with an empty HOME, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`, OTA1 redrawn), which ended SIGNOFF PASS for sd2_ota, except the rows of mod_dc: that run stopped mod_dc at ff_hot, dcin 0 with the delay-cell NaN (doc/failures.rst, 5.9), and the rows marked mod_dc come from `signoff sim signoff/sd2.toml mod_dc -j 4` with the 3 fF on every net that mod_dc now carries (doc/attempts/mod_dc_cpu.rst, section 8), and model_agreement from the CI run of 184e7b7 on the first drawing. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the figures of the CI run of 184e7b7 on the first drawing of OTA1 and is not yet regenerated. Every locked row of the specification is met at every corner in these runs; the project's own rows that miss stand in `signoff/pending` with their figures.
+The figures of the table were printed by the CI run of 2026-12-24 on a clean clone of commit da408a4 (`.ci/run` with an empty HOME, `signoff run signoff/sd2_ota.toml` and `signoff run signoff/sd2.toml`, OTA1 redrawn, mod_dc with 3 fF on every net), which ended SIGNOFF PASS for sd2_ota and SIGNOFF OPEN for sd2 in 28 min 49 s and 171 CPU min; its figures other than mod_dc's and model_dc's equal those of the CI run of f1d4d9e line for line. "Extracted" means OTA1 from its drawn layout (section 3) with every other block from its schematic; every bench that holds OTA1 simulates it so. The datasheet (`doc/datasheet.rst`) gives the same figures in a table generated from this run. Every locked row of the specification is met at every corner; the run ends SIGNOFF OPEN because seven of the project's own rows miss and stand in `signoff/pending` with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00096, 0.00048, 0.00048 | | | extracted | mod_dc | met |
-| dc_mean, mean error at every corner | 0.015 max | as above | 0.00096, 0.00048, 0.00096 | 0.00096, 0.00048, 0.00096 | extracted | mod_dc | met |
-| power | 1.5 mW max | 0.896 mW | | | extracted | mod_dc | met |
+| dc_mean_typ, mean error at -0.5, 0, +0.5 | 0.01 max | 0.00096, 0.00048, 0.00048 | | | extracted | mod_dc, CI | met |
+| dc_mean, mean error at every corner | 0.015 max | as above | 0.00096, 0.00048, 0.00096 | 0.00096, 0.00048, 0.00096 | extracted | mod_dc, CI | met |
+| power | 1.5 mW max | 0.896 mW | | | extracted | mod_dc, CI | met |
 | ota_gain, OTA1 lowest differential DC gain over +-0.2 V | 50 dB min | 58.5 dB | 60.2 dB | 57.2 dB | extracted | ota_ac, CI | met |
 | ota_pm, OTA1 phase margin, lower state | 60 deg min | 65.5 deg | 74.7 deg | 64.8 deg | extracted | ota_ac, CI | met |
 | ota_cm_pm, OTA1 common-mode margin | 45 deg min | 96.0 deg | 122.5 deg | 96.1 deg | extracted | ota_ac, CI | met |
@@ -37,7 +37,7 @@ The figures of the table were printed by the CI run of 2026-12-24 on a clean clo
 | ota1_noise, OTA1 input noise at 1 kHz (estimate) | 330 nV/rtHz max | 153 | 153 | 152 | extracted | ota_noise, CI | met |
 | sndr, peak SNDR | 66 dB min | 71.3 dB | 71.6 dB | 70.7 dB | model | model, CI | met |
 | sndr_stretch | 72 dB min, gates nothing | 71.3 dB | 71.6 dB | 70.7 dB | model | model, CI | missed, printed |
-| model_agreement, at -0.5, 0, +0.5 | 0.01 max | 0, 0.00048, 0 | 0.00144, 0, 0 | 0.00096, 0, 0.00048 | model and extracted | model_dc, CI | met |
+| model_agreement, at -0.5, 0, +0.5 | 0.01 max | 0.00048, 0.00048, 0 | 0.00096, 0.00048, 0.00048 | 0.00096, 0.00048, 0.00048 | model and extracted | model_dc, CI | met |
 | logic_bench, testbench failures, RTL and gates | 0 max | 0 | | | logic | logic_tb, CI | met |
 | logic_reset, unknown outputs after release | 0 max | 0 | | | logic | logic_tb, CI | met |
 | logic_slack_slow, worst slack, slow Liberty | 0 ns min | 1.03 ns | | | logic, routed | logic_flow, CI | met |
@@ -65,7 +65,7 @@ The gain rows are the lowest differential DC gain (vod/vid) over the swing that 
 
 Outside CI: `make dcsweep` on commit f6d9192 (doc/dc_sweep.rst) met dc_mean at all 27 of its points, the three ff_hot points that had stopped before included. `make crossings` on commit 184e7b7 (doc/crossings.rst) finds OTA1's headroom short at both hot, low-supply crossings (its gain over the swing 54.0 dB at ss, 70 C, 1.08 V and 46.3 dB at ff, 70 C, 1.08 V), OTA2's zero-swing margin short at three crossings, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns), b2 at 0.04300 at ff, 70 C, 1.08 V, the clocked common mode's start-up error at every crossing, and no operating point for the AC benches at three crossings; at ss, 70 C, 1.08 V with a DC input of 0.8 of full scale x1 stays within -0.203 to +0.181 V differential and the mean error is 0.0063. Each stands in `signoff/pending`. `make sine` (sd2/sine.py) is built, but its first transistor run stopped at 22.75 of its 300 us with a time step too small on vdd (doc/failures.rst, 10.5) and needs about 4.6 CPU hours, so the transistor sine record and its comparison with the model (69.0 dB on the same stimulus at tt) stand open in `signoff/pending`.
 
-Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the extracted OTA1 its netlist adds 808 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 2 fF from every net to ground, which keeps the kit's delay cells from stopping the run (doc/failures.rst, 5.9). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 697 to 729 s of wall time, single-threaded (715 to 786 s in the sign-off run of 16e9191), above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, which took a whole sign-off run from 266 CPU minutes (16e9191, which still simulated it twice) to the CI run's figure. The whole CI run (empty HOME, 8 cores, three design runs of `make crossings` and `make dcsweep` sharing the machine for its first 9 minutes) took 27 minutes 37 s of wall time and 164 CPU minutes (9,834 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. A second run on a clean clone of c6a95eb, which changed only the README, the datasheet, doc/ and the project's own rows of `signoff/pending`, printed the same figures (spec/values.csv equal line for line) and ended the same way (SIGNOFF PASS for sd2_ota, OPEN for sd2) in 24 minutes 39 s and 154 CPU minutes (9,235 CPU s) while the machine was otherwise idle. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the redrawn OTA1 its extracted netlist adds 491 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 3 fF from every net to ground, with which the nine CI points run past the kit's delay cells (doc/failures.rst, 5.9; doc/attempts/mod_dc_cpu.rst, section 8). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 767 to 789 s of wall time, single-threaded, above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, and fails 30 checks after that run has ended without a read-out. The whole CI run (empty HOME, 8 cores, a two-process investigation sharing the machine for its first 10 minutes) took 28 minutes 49 s of wall time and 171 CPU minutes (10,275 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Layout of OTA1
 
