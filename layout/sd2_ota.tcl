@@ -527,22 +527,24 @@ row n [across $units 1.1] \
 # Sinks and NMOS cascodes
 # ----------------------------------------------------------------------------
 
-proc sinks {first side} {
+# TAT groups of one half, one for each slice in slices (# in a name is the
+# slice number)
+proc groups {drain source slices model w nd ns dnets snets side} {
     set units {}
-    for {set k $first} {$k < $first + 5} {incr k} {
-        set units [concat $units [tat XM5&D_$k XM5&S_$k sg13_lv_nmos 2.0 0.13 4 2 \
-            {cas% cmg 5%m} {5%m cmg sink%} $side]]
+    foreach k $slices {
+        set units [concat $units [tat [string map [list # $k] $drain] [string map [list # $k] $source] \
+            $model $w 0.13 $nd $ns $dnets $snets $side]]
     }
     return $units
 }
 
+proc sinks {first side} {
+    set slices [list $first [incr first] [incr first] [incr first] [incr first]]
+    return [groups XM5&D_# XM5&S_# $slices sg13_lv_nmos 2.0 4 2 {cas% cmg 5%m} {5%m cmg sink%} $side]
+}
+
 proc cascodes {side} {
-    set units {}
-    for {set k 0} {$k < 8} {incr k} {
-        set units [concat $units [tat XM4&D XM4&S sg13_lv_nmos 2.0 0.13 2 1 \
-            {out% vcn 4%m} {4%m vcn cas%} $side]]
-    }
-    return $units
+    return [groups XM4&D XM4&S {0 1 2 3 4 5 6 7} sg13_lv_nmos 2.0 2 1 {out% vcn 4%m} {4%m vcn cas%} $side]
 }
 
 foreach first {1 6} {
@@ -605,21 +607,11 @@ paintbox m1 [expr {$xb + 0.3}] [expr {$ringbottom + 0.05}] [expr {$xb + 0.71}] [
 # ----------------------------------------------------------------------------
 
 proc pcascodes {side} {
-    set units {}
-    for {set k 0} {$k < 8} {incr k} {
-        set units [concat $units [tat XM3&D XM3&S sg13_lv_pmos 3.0 0.13 2 1 \
-            {out% vcp 3%m} {3%m vcp fold%} $side]]
-    }
-    return $units
+    return [groups XM3&D XM3&S {0 1 2 3 4 5 6 7} sg13_lv_pmos 3.0 2 1 {out% vcp 3%m} {3%m vcp fold%} $side]
 }
 
 proc sources {first side} {
-    set units {}
-    for {set k $first} {$k < $first + 2} {incr k} {
-        set units [concat $units [tat XM2&D_$k XM2&S_$k sg13_lv_pmos 6.0 0.13 8 6 \
-            {fold% vbp 2%m} {2%m vbp deg%} $side]]
-    }
-    return $units
+    return [groups XM2&D_# XM2&S_# [list $first [incr first]] sg13_lv_pmos 6.0 8 6 {fold% vbp 2%m} {2%m vbp deg%} $side]
 }
 
 set y [expr {$y + 0.7}]
