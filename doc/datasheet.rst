@@ -59,14 +59,27 @@ vdd, vss    supply    1.08 to 1.32 V                   Supply
 
 bs changes after the falling clock edge and is steady at the rising edge.
 The bitstream is valid from the first rising edge after rst_n is released.
-The common-mode loops need about 2 us from the start of the supply ramp, so
-rst_n is released no earlier, and the first 16 bits after release are
-discarded.
+At 2 us from the start of the supply ramp the common-mode loops are still
+settling: x1's clocked common mode is up to 173 mV from vdd/2 at ss_cold
+at clocks 26 to 28, around 2 us (row int1_cm_release), and still 105 mV at
+clocks 31 to 38 (row int1_cm), both missed in section 4 and listed in
+section 9 (CI run of da408a4). With rst_n released no earlier than 2 us
+and the first 16 bits after release discarded, the DC rows of section 4
+(dc_mean_typ, dc_mean, model_agreement) are met at the three sign-off
+corners in the same run.
 
 3 Operating conditions
 ======================
 
-Every figure of section 4 holds over the conditions below.
+Section 4 gives the worst figure of each row over the three sign-off
+corners named below the table; a row named for a crossing of supply and
+temperature (ota_gain_ss_hot, for one) is judged at that crossing. At some
+crossings inside these conditions, rows listed in section 9 miss, among
+them OTA1's gain over its swing (46.3 dB at ff, 70 C, 1.08 V against 50 dB,
+row ota_gain_ff_low of section 4), the switch time constant (0.405 ns at
+ss, 0 C, 1.32 V and 0.451 ns at ss, 70 C, 1.08 V against 0.4 ns) and b2
+(0.04300 at ff, 70 C, 1.08 V against 0.042917); the last two come from
+``make crossings`` on commit 184e7b7 (doc/crossings.rst).
 
 ===================== ============= ============= ============= ======
 Parameter             Minimum       Typical       Maximum       Unit

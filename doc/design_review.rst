@@ -331,3 +331,10 @@ to R-18), and a second reading of the changed plan added R-19 to R-23.
        vds_margin0_mv; int1_step and int2_coef print cm_mv and
        cm_release_mv
      - the rows above in CI
+   * - R-24
+     - Documents claimed every figure over the full ranges, a settled
+       common mode at 2 us, and a stale OTA table
+     - misleads users
+     - datasheet sections 2, 3 and doc/ota.rst section 4 state recorded
+       runs
+     - CI run of da408a4, make crossings
