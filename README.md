@@ -65,7 +65,7 @@ The gain rows are the lowest differential DC gain (vod/vid) over the swing that 
 
 Outside CI: `make dcsweep` on commit f6d9192 (doc/dc_sweep.rst) met dc_mean at all 27 of its points, the three ff_hot points that had stopped before included. `make crossings` on commit 184e7b7 (doc/crossings.rst) finds OTA1's headroom short at both hot, low-supply crossings (its gain over the swing 54.0 dB at ss, 70 C, 1.08 V and 46.3 dB at ff, 70 C, 1.08 V), OTA2's zero-swing margin short at three crossings, the switch time constant above 0.4 ns at two ss crossings (0.405 and 0.451 ns), b2 at 0.04300 at ff, 70 C, 1.08 V, the clocked common mode's start-up error at every crossing, and no operating point for the AC benches at three crossings; at ss, 70 C, 1.08 V with a DC input of 0.8 of full scale x1 stays within -0.203 to +0.181 V differential and the mean error is 0.0063. Each stands in `signoff/pending`. `make sine` (sd2/sine.py) is built, but its first transistor run stopped at 22.75 of its 300 us with a time step too small on vdd (doc/failures.rst, 10.5) and needs about 4.6 CPU hours, so the transistor sine record and its comparison with the model (69.0 dB on the same stimulus at tt) stand open in `signoff/pending`.
 
-Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the redrawn OTA1 its extracted netlist adds 491 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 3 fF from every net to ground, with which the nine CI points run past the kit's delay cells (doc/failures.rst, 5.9; doc/attempts/mod_dc_cpu.rst, section 8). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 767 to 789 s of wall time, single-threaded, above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, and fails 30 checks after that run has ended without a read-out. The whole CI run (empty HOME, 8 cores, a two-process investigation sharing the machine for its first 10 minutes) took 28 minutes 49 s of wall time and 171 CPU minutes (10,275 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
+Run time (DR-11, R-2): the modulator holds 470 kit MOS instances (146 in OTA1, 62 in OTA2) and the bench's load flop 32 more; with the redrawn OTA1 its extracted netlist adds 491 wiring capacitors. mod_dc runs with gear, a relative tolerance of 1e-3, a 2 ns maximum step and 3 fF from every net to ground, with which the nine CI points run past the kit's delay cells (doc/failures.rst, 5.9; doc/attempts/mod_dc_cpu.rst, section 8). In the CI run above (eight simulations at once on eight cores), a mod_dc run at tt took 767 to 789 s of wall time, single-threaded, above the 5-minute aim and the 6-minute bound, which stays open in `signoff/pending`. model_dc reads the bitstream of mod_dc's run at the same corner and input instead of simulating the modulator again, and fails 30 checks after that run has ended without a read-out. The whole CI run (empty HOME, 8 cores, a two-process investigation sharing the machine for its first 10 minutes) took 28 minutes 49 s of wall time and 171 CPU minutes (10,275 CPU s, `/usr/bin/time` around `.ci/run`), under the 30-minute aim and the 240 CPU minutes that a 2-core machine allows in 120 minutes. The last whole CI run, on a clean clone of commit 5129eeb (documents changed since da408a4; the datasheet's tables and curves regenerate from it byte for byte), took 40 minutes 27 s of wall time and 246 CPU minutes (14,766 CPU s, `/usr/bin/time` around `.ci/run`, 8 cores, no other job of this project running), above both: its mod_dc runs at tt took 1,067 to 1,102 s of wall time each (1,056 to 1,233 s over the nine, from their run folders' file times), so the same decks ran about 40% slower on this machine. It stands in `signoff/pending` (ci_cpu_time). The bench supply is 0.5 ohm with 2 nF of board decoupling on vdd.
 
 ## 3 Layout of OTA1
 
